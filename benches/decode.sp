@@ -1,0 +1,43 @@
+* decode: 0xF2C8 at 2 kb/s and 80% depth after the start-up trim
+.param lev={ienv} t0=2.5m t_en=200u test_level=0
+.csparam pattern_start={t0}
+.csparam bit_time={bit}
+.csparam supply={vdd}
+
+.include benches/supply.inc
+.include benches/digital.inc
+.include benches/pattern.inc
+
+Xdut vdd 0 ienv ibias clk rst_n trim_en test_tie data trim_done slicer
+Xdata_load data_load data vdd 0 sg13g2_buf_1
+Xdone_load done_load trim_done vdd 0 sg13g2_buf_1
+
+.control
+save v(data) v(trim_done)
+tran 1u 10.6m
+
+compose pattern values 1 1 1 1 0 0 1 0 1 1 0 0 1 0 0 0
+let errors = 0
+let k = 0
+while k < 16
+  let sample_time = pattern_start[0] + (k + 0.5)*bit_time[0]
+  let level = -1
+  meas tran level find v(data) at=$&sample_time
+  if level < 0
+    let errors = errors + 1
+  else
+    let decoded = level > supply[0]/2
+    if decoded ne pattern[k]
+      let errors = errors + 1
+    end
+  end
+  let k = k + 1
+end
+
+let done_level = -1
+meas tran done_level find v(trim_done) at=$&pattern_start
+let trimmed = done_level > supply[0]/2
+echo "bit_errors = $&errors"
+echo "trimmed_before_pattern = $&trimmed"
+.endc
+.end

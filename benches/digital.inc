@@ -1,0 +1,10 @@
+* CLOCK AND CONTROL PINS, 1 KOHM AND 100 NS EDGES
+.param tclk=31.25u
+Vclk clk_drive 0 PULSE(0 {vdd} 0 100n 100n {tclk/2-100n} {tclk})
+Rclk clk_drive clk 1k
+Vrst rst_drive 0 PWL(0 0 20u 0 20.1u {vdd})
+Rrst rst_drive rst_n 1k
+Ven en_drive 0 PWL(0 0 {t_en} 0 {t_en+100n} {vdd})
+Ren en_drive trim_en 1k
+Vtest test_drive 0 {test_level}
+Rtest test_drive test_tie 1k

@@ -1,0 +1,21 @@
+* normalizer_op: tail headroom with the input sum at 0.8 IB
+.include benches/supply.inc
+
+Xbias vdd 0 ibias vbpc vbn bias
+Xnormalizer vdd 0 i1 i2 isum ibias vbpc vbn normalizer
+Xcomparator vdd 0 isum isum out hyst_off ibias vbpc vbn comparator
+Xtrim_dac vdd 0 isum d4 d3 d2 d1 d0 ibias vbpc vbn trim_dac
+Xout_load out_load out vdd 0 sg13g2_buf_1
+I1 i1 0 4n
+I2 i2 0 4n
+
+.include benches/controls_idle.inc
+
+.control
+op
+let tail_vsd_mv = (v(vdd) - v(xnormalizer.tail))*1000
+let isum_mv = v(isum)*1000
+echo "tail_vsd_mv = $&tail_vsd_mv"
+echo "isum_mv = $&isum_mv"
+.endc
+.end

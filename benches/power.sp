@@ -1,0 +1,30 @@
+* power: supply power with a 200 nA envelope, averaged over 2 ms after the trim
+.param t_en=200u test_level=0
+.csparam supply={vdd}
+
+.include benches/supply.inc
+.include benches/digital.inc
+
+Ienv 0 ienv dc 200n
+Renv ienv 0 1G
+Cenv ienv 0 1p
+
+Xdut vdd 0 ienv ibias clk rst_n trim_en test_tie data trim_done slicer
+Xdata_load data_load data vdd 0 sg13g2_buf_1
+Xdone_load done_load trim_done vdd 0 sg13g2_buf_1
+
+.control
+save i(vsupply) v(trim_done)
+tran 1u 4.2m
+let half = supply[0]/2
+let done_time = -1
+meas tran done_time when v(trim_done)=$&half rise=1
+if done_time < 0 or done_time > 2.1m
+  echo "power: trim not done by 2.1 ms"
+  quit 1
+end
+meas tran supply_current avg i(vsupply) from=2.2m to=4.2m
+let supply_uw = -supply_current*supply[0]*1e6
+echo "supply_uw = $&supply_uw"
+.endc
+.end

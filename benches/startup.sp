@@ -1,0 +1,56 @@
+* startup: supply ramp from zero, bias settling, trim from enable at 1 ms
+.param t_en=1m test_level=0 ramp_time=50u
+.csparam enable_time={t_en}
+.csparam clock_period={tclk}
+.csparam supply={vdd}
+
+Vsupply vsupply 0 PWL(0 0 {ramp_time} {vdd})
+Rsupply vsupply vdd 1
+Ibias ibias 0 10n
+Rbias ibias 0 1G
+Cbias ibias 0 1p
+.include benches/digital.inc
+
+* slowest tie charge is at the lowest envelope
+Ienv 0 ienv dc 4n
+Renv ienv 0 1G
+Cenv ienv 0 1p
+
+Xdut vdd 0 ienv ibias clk rst_n trim_en test_tie data trim_done slicer
+Xdata_load data_load data vdd 0 sg13g2_buf_1
+Xdone_load done_load trim_done vdd 0 sg13g2_buf_1
+
+.control
+save v(ibias) v(xdut.vbpc) v(xdut.vbn) v(trim_done)
+tran 1u 3.2m
+
+let settle = 0
+foreach node ibias xdut.vbpc xdut.vbn
+  let final = -1
+  meas tran final find v($node) at=0.95m
+  if final < 0
+    echo "startup: no final value on $node"
+    quit 1
+  end
+  let upper = final*1.02
+  let lower = final*0.98
+  let last_upper = 0
+  let last_lower = 0
+  meas tran last_upper when v($node)=$&upper cross=last
+  meas tran last_lower when v($node)=$&lower cross=last
+  let settle = max(settle, max(last_upper, last_lower))
+end
+
+let half = supply[0]/2
+let done_time = -1
+meas tran done_time when v(trim_done)=$&half rise=1 from=$&enable_time[0]
+if done_time < 0
+  echo "startup: trim_done never rose"
+  quit 1
+end
+let trim_cycles = (done_time - enable_time[0])/clock_period[0]
+let bias_settle_ms = settle*1000
+echo "bias_settle_ms = $&bias_settle_ms"
+echo "trim_cycles = $&trim_cycles"
+.endc
+.end

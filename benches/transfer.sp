@@ -1,0 +1,36 @@
+* transfer: normalizer output against I1 and I2, comparator as the load
+.include benches/supply.inc
+
+Xbias vdd 0 ibias vbpc vbn bias
+Xnormalizer vdd 0 i1 i2 isum_out ibias vbpc vbn normalizer
+Vsum isum_out isum 0
+Xcomparator vdd 0 isum isum out hyst_off ibias vbpc vbn comparator
+Xtrim_dac vdd 0 isum d4 d3 d2 d1 d0 ibias vbpc vbn trim_dac
+Xout_load out_load out vdd 0 sg13g2_buf_1
+I1 i1 0 20n
+I2 i2 0 20n
+
+.include benches/controls_idle.inc
+
+.control
+echo "level,i1,i2,isum,ib" > transfer.csv
+compose levels values 20n 63n 200n
+let n = 0
+while n < 3
+  let k = 0
+  while k < 21
+    let i2_now = levels[n]
+    let i1_now = levels[n]*10^((k - 10)/10)
+    alter i1 dc = i1_now
+    alter i2 dc = i2_now
+    op
+    let isum_now = i(vsum)
+    let ib_now = 10n + v(ibias)/1G
+    let level_now = levels[n]
+    echo "$&level_now,$&i1_now,$&i2_now,$&isum_now,$&ib_now" >> transfer.csv
+    let k = k + 1
+  end
+  let n = n + 1
+end
+.endc
+.end

@@ -1,0 +1,36 @@
+.subckt normalizer vdd vss i1 i2 isum vbp vbpc vbn
+
+* INPUT DIODES, WELL AT VDD
+XQ1 i1 i1 vdd vdd sg13_lv_pmos w=8u l=1u ng=1      ; W/L 8 keeps 200 nA near the top of weak inversion
+XQ2 i2 i2 vdd vdd sg13_lv_pmos w=8u l=1u ng=1      ; matched to Q1
+
+* OUTPUT PAIR, WELL AT THE TAIL
+XQ3 isum i1 tail tail sg13_lv_pmos w=640u l=1u ng=32 ; S3/S1 = 80 leaves the tail 100 mV at 0.8 IB when slow and cold
+XQ4 nm4 i2 tail tail sg13_lv_pmos w=640u l=1u ng=32 ; matched to Q3, same L as Q1 so both pairs share one kappa
+
+* TAIL
+XQ5 tail vbp vdd vdd sg13_lv_pmos w=1u l=10u ng=1   ; one bias unit, uncascoded because the tail has no room
+
+* OUTPUT MIRROR
+XMN4A nm4 nm4 nm4a vss sg13_lv_nmos w=1u l=10u ng=1 ; four in series hold VGS near 4 UT at 5 nA when fast and hot
+XMN4B nm4a nm4 nm4b vss sg13_lv_nmos w=1u l=10u ng=1
+XMN4C nm4b nm4 nm4c vss sg13_lv_nmos w=1u l=10u ng=1
+XMN4D nm4c nm4 vss vss sg13_lv_nmos w=1u l=10u ng=1
+XMN3A isum nm4 nm3a vss sg13_lv_nmos w=1u l=10u ng=1 ; matched to the diode stack
+XMN3B nm3a nm4 nm3b vss sg13_lv_nmos w=1u l=10u ng=1
+XMN3C nm3b nm4 nm3c vss sg13_lv_nmos w=1u l=10u ng=1
+XMN3D nm3c nm4 vss vss sg13_lv_nmos w=1u l=10u ng=1
+
+* WIRE LOADS
+XCw1 i1 vss cparasitic c=5f
+XCw2 i2 vss cparasitic c=5f
+XCw3 isum vss cparasitic c=5f
+XCw4 tail vss cparasitic c=2f
+XCw5 nm4 vss cparasitic c=2f
+XCw6 nm4a vss cparasitic c=2f
+XCw7 nm4b vss cparasitic c=2f
+XCw8 nm4c vss cparasitic c=2f
+XCw9 nm3a vss cparasitic c=2f
+XCw10 nm3b vss cparasitic c=2f
+XCw11 nm3c vss cparasitic c=2f
+.ends normalizer
