@@ -1,0 +1,61 @@
+* tracker_loop: follower loop gain broken at the inverting input, and the time constant
+.include benches/supply.inc
+
+* BLOCKS, NORMALIZER AS THE LOAD WITH ISUM HELD AT 0.5 V
+Xbias vdd 0 ibias vbpc vbn bias
+Xconveyor vdd 0 ienv ienv vlog vmean i1 i2 ibias vbpc vbn conveyor
+Xtracker vdd 0 vlog vmean fb tie ibias vbpc vbn tracker
+Xnormalizer vdd 0 i1 i2 isum ibias vbpc vbn normalizer
+Vsum isum 0 0.5
+Rtie tie 0 1k
+
+* ENVELOPE, 20 NA WITH A 20% STEP AT 100 US FOR THE TRANSIENT
+Ienv 0 ienv dc 20n pwl(0 20n 100u 20n 100.1u 24n)
+Renv ienv 0 1G
+Cenv ienv 0 1p
+
+* LOOP BREAK
+Vbreak fb vmean dc 0 ac 1
+
+.control
+save v(vmean) v(fb) v(vlog)
+ac dec 50 1m 1meg
+let loop = -v(vmean)/v(fb)
+let loop_db = db(loop)
+let loop_phase = cph(loop)*180/pi
+let start_phase = loop_phase[0]
+if start_phase > 45 | start_phase < -135
+  echo "tracker_loop: loop gain at 1 mHz is not negative feedback (phase $&start_phase deg)"
+  quit 1
+end
+let unity = -1
+meas ac unity when loop_db=0 fall=1
+if unity < 0
+  echo "tracker_loop: the loop gain never falls through 0 dB between 1 mHz and 1 MHz"
+  quit 1
+end
+meas ac crossing_phase find loop_phase at=$&unity
+let phase_margin_deg = 180 + crossing_phase
+let unity_gain_hz = unity
+echo "phase_margin_deg = $&phase_margin_deg"
+echo "unity_gain_hz = $&unity_gain_hz"
+
+* The follower settles to vlog plus its offset, so the final value is the
+* new vlog plus the offset measured before the step.
+tran 2u 6.1m
+meas tran vlog_before find v(vlog) at=90u
+meas tran vmean_before find v(vmean) at=90u
+meas tran vlog_after find v(vlog) at=6.1m
+let target = vmean_before + 0.632*(vlog_after - vlog_before)
+let crossing = -1
+meas tran crossing when v(vmean)=$&target rise=1 from=100u
+if crossing < 0
+  echo "tracker_loop: vmean does not reach 63% of the step within 6 ms"
+  quit 1
+end
+let tau_ms = (crossing - 100u)*1000
+let offset_mv = (vmean_before - vlog_before)*1000
+echo "tau_ms = $&tau_ms"
+echo "offset_mv = $&offset_mv"
+.endc
+.end
