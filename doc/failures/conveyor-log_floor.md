@@ -14,4 +14,4 @@ Any diode connection makes the drain-source voltage of the log device equal to i
 
 The log device is no longer a diode. A small symmetric OTA (the drain hold amplifier, about 1.1 nA) compares log_drain with vss through a pair whose widths differ by 800 and drives vlog, so log_drain sits about 6.7 nUT above vss: 196 mV at tt, 181 mV at slow and 196 to 229 mV at fast. Because the drain no longer moves with the level, its small saturation error is the same at 4 nA and 200 nA. A 1.35 pF cap_cmim from log_drain to vlog closes the loop at high frequency, so the pair behaves as a diode there and the slow amplifier only sets the DC level.
 
-vlog itself stays below the 150 mV target at tt (120 mV) and fast (45 mV) at 4 nA, so row vlog_floor fails there by design. The figure that shows the floor is met is log_vds_mv, which the conveyor_op bench prints.
+vlog itself stays below 150 mV at tt (120 mV) and fast (45 mV) at 4 nA. The floor that keeps the log device saturated is now on its drain, so the project's row vlog_floor holds log_vds_mv, which conveyor_op prints beside vlog_mv, to at least 150 mV at every corner.
