@@ -6,6 +6,7 @@
 
 .include benches/supply.inc
 .include benches/digital.inc
+.include circuits/slicer.spice
 .include benches/pattern.inc
 
 Xdut vdd 0 ienv ibias clk rst_n trim_en test_tie data trim_done slicer
@@ -20,13 +21,13 @@ compose pattern values 1 1 1 1 0 0 1 0 1 1 0 0 1 0 0 0
 let errors = 0
 let k = 0
 while k < 16
-  let sample_time = pattern_start[0] + (k + 0.5)*bit_time[0]
+  let sample_time = pattern_start + (k + 0.5)*bit_time
   let level = -1
   meas tran level find v(data) at=$&sample_time
   if level < 0
     let errors = errors + 1
   else
-    let decoded = level > supply[0]/2
+    let decoded = level > supply/2
     if decoded ne pattern[k]
       let errors = errors + 1
     end
@@ -36,7 +37,7 @@ end
 
 let done_level = -1
 meas tran done_level find v(trim_done) at=$&pattern_start
-let trimmed = done_level > supply[0]/2
+let trimmed = done_level > supply/2
 echo "bit_errors = $&errors"
 echo "trimmed_before_pattern = $&trimmed"
 .endc

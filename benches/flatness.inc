@@ -14,9 +14,9 @@ Rtie tie 0 1k
 save i(vsum)
 compose pattern values 1 1 1 1 0 0 1 0 1 1 0 0 1 0 0 0
 compose levels values 20n 63n 200n 600n
-let amplitudes = vector(nlevels[0])
+let amplitudes = vector(nlevels)
 let n = 0
-while n < nlevels[0]
+while n < nlevels
   let level_now = levels[n]
   alterparam lev = $&level_now
   reset
@@ -28,7 +28,7 @@ while n < nlevels[0]
   let count_zeros = 0
   let k = 4
   while k < 16
-    let sample_time = pattern_start[0] + (k + 0.5)*bit_time[0]
+    let sample_time = pattern_start + (k + 0.5)*bit_time
     let current = 1
     meas tran current find i(vsum) at=$&sample_time
     if current = 1

@@ -10,6 +10,7 @@
 .include benches/supply.inc
 .include benches/digital.inc
 .include benches/chain.inc
+.include circuits/trim_logic.spice
 Xlogic vdd 0 clk rst_n trim_en test_tie data d4 d3 d2 d1 d0 tie hyst_off trim_done trim_logic
 Xdone_load done_load trim_done vdd 0 sg13g2_buf_1
 
@@ -26,13 +27,13 @@ Itest 0 isum PWL(0 {-span} {first_up} {-span} {first_up+ramp} {span} {first_up+2
 save v(data) v(trim_done) v(ibias)
 tran 1u 6.4m
 
-let half = supply[0]/2
-let slope = 2*span_now[0]/ramp_time[0]
+let half = supply/2
+let slope = 2*span_now/ramp_time
 let ib = 10n + v(ibias)[length(v(ibias))-1]/1G
 
-let start = ramp_starts[0]
-let turn = start + ramp_time[0]
-let stop = turn + ramp_time[0]
+let start = ramp_starts
+let turn = start + ramp_time
+let stop = turn + ramp_time
 let up_time = -1
 let down_time = -1
 meas tran up_time when v(data)=$&half rise=1 from=$&start to=$&turn
@@ -41,12 +42,12 @@ if up_time < 0 or down_time < 0
   echo "offset: no switching before the trim"
   quit 1
 end
-let up_before = -span_now[0] + slope*(up_time - start)
-let down_before = span_now[0] - slope*(down_time - turn)
+let up_before = -span_now + slope*(up_time - start)
+let down_before = span_now - slope*(down_time - turn)
 
-let start = second_ramp[0]
-let turn = start + ramp_time[0]
-let stop = turn + ramp_time[0]
+let start = second_ramp
+let turn = start + ramp_time
+let stop = turn + ramp_time
 let up_time = -1
 let down_time = -1
 meas tran up_time when v(data)=$&half rise=1 from=$&start to=$&turn
@@ -55,8 +56,8 @@ if up_time < 0 or down_time < 0
   echo "offset: no switching after the trim"
   quit 1
 end
-let up_after = -span_now[0] + slope*(up_time - start)
-let down_after = span_now[0] - slope*(down_time - turn)
+let up_after = -span_now + slope*(up_time - start)
+let down_after = span_now - slope*(down_time - turn)
 
 let before_pct = -100*(up_before + down_before)/2/ib
 let after_pct = -100*(up_after + down_after)/2/ib

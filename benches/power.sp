@@ -4,6 +4,7 @@
 
 .include benches/supply.inc
 .include benches/digital.inc
+.include circuits/slicer.spice
 
 Ienv 0 ienv dc 200n
 Renv ienv 0 1G
@@ -16,7 +17,7 @@ Xdone_load done_load trim_done vdd 0 sg13g2_buf_1
 .control
 save i(vsupply) v(trim_done)
 tran 1u 4.2m
-let half = supply[0]/2
+let half = supply/2
 let done_time = -1
 meas tran done_time when v(trim_done)=$&half rise=1
 if done_time < 0 or done_time > 2.1m
@@ -24,7 +25,7 @@ if done_time < 0 or done_time > 2.1m
   quit 1
 end
 meas tran supply_current avg i(vsupply) from=2.2m to=4.2m
-let supply_uw = -supply_current*supply[0]*1e6
+let supply_uw = -supply_current*supply*1e6
 echo "supply_uw = $&supply_uw"
 .endc
 .end

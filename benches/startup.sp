@@ -10,6 +10,7 @@ Ibias ibias 0 10n
 Rbias ibias 0 1G
 Cbias ibias 0 1p
 .include benches/digital.inc
+.include circuits/slicer.spice
 
 * slowest tie charge is at the lowest envelope
 Ienv 0 ienv dc 4n
@@ -24,6 +25,7 @@ Xdone_load done_load trim_done vdd 0 sg13g2_buf_1
 save v(ibias) v(xdut.vbpc) v(xdut.vbn) v(trim_done)
 tran 1u 3.2m
 
+let index = vector(length(time))
 let settle = 0
 foreach node ibias xdut.vbpc xdut.vbn
   let final = -1
@@ -32,23 +34,19 @@ foreach node ibias xdut.vbpc xdut.vbn
     echo "startup: no final value on $node"
     quit 1
   end
-  let upper = final*1.02
-  let lower = final*0.98
-  let last_upper = 0
-  let last_lower = 0
-  meas tran last_upper when v($node)=$&upper cross=last
-  meas tran last_lower when v($node)=$&lower cross=last
-  let settle = max(settle, max(last_upper, last_lower))
+  let outside = (abs(v($node) - final) > 0.02*abs(final)) * (time < 0.95m)
+  let last = maximum(outside*index)
+  let settle = max(settle, time[last])
 end
 
-let half = supply[0]/2
+let half = supply/2
 let done_time = -1
-meas tran done_time when v(trim_done)=$&half rise=1 from=$&enable_time[0]
+meas tran done_time when v(trim_done)=$&half rise=1 from=$&enable_time
 if done_time < 0
   echo "startup: trim_done never rose"
   quit 1
 end
-let trim_cycles = (done_time - enable_time[0])/clock_period[0]
+let trim_cycles = (done_time - enable_time)/clock_period
 let bias_settle_ms = settle*1000
 echo "bias_settle_ms = $&bias_settle_ms"
 echo "trim_cycles = $&trim_cycles"

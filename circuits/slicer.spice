@@ -1,3 +1,5 @@
+.include circuits/trim_logic.spice
+
 .subckt slicer vdd vss ienv ibias clk rst_n trim_en test_tie data trim_done
 
 * ANALOG CHAIN

@@ -1,0 +1,58 @@
+* comparator_loop: input loop gain of the comparator, broken at the first-stage gate
+.include benches/supply.inc
+
+Xbias vdd 0 ibias vbpc vbn bias
+Xnormalizer vdd 0 i1 i2 isum ibias vbpc vbn normalizer
+Xcomparator vdd 0 isum sense out hyst_off ibias vbpc vbn comparator
+Xtrim_dac vdd 0 isum d4 d3 d2 d1 d0 ibias vbpc vbn trim_dac
+Xout_load out_load out vdd 0 sg13g2_buf_1
+I1 i1 0 20n
+I2 i2 0 20n
+
+* HOLD CURRENT
+* A plain DC source, because the usual 1 GOhm and 1 pF would bleed about 0.5 nA from the hold
+* current and add 1 pF to a node that carries 0.4 pF in the chip.
+Ihold 0 isum dc {ihold}
+
+* CONTROLS, HYSTERESIS OFF SO THE FOLLOWERS CARRY EXACTLY IHOLD
+Vhyst hyst_drive 0 {vdd}
+Rhyst hyst_drive hyst_off 1k
+Rd4 d4 0 1k
+Rd3 d3 0 1k
+Rd2 d2 0 1k
+Rd1 d1 0 1k
+Rd0 d0 0 1k
+
+* LOOP BREAK
+Vbreak sense isum dc 0 ac 1
+
+.control
+save v(isum) v(sense)
+op
+let isum_mv = v(isum)*1000
+set isum_rest = "$&isum_mv"
+ac dec 50 1 100meg
+let loop = -v(isum)/v(sense)
+let loop_db = db(loop)
+let loop_phase = cph(loop)*180/pi
+let start_phase = loop_phase[0]
+if start_phase > 45 | start_phase < -135
+  echo "comparator_loop: loop gain at 1 Hz is not negative feedback (phase $&start_phase deg)"
+  quit 1
+end
+let unity = -1
+meas ac unity when loop_db=0 fall=1
+if unity < 0
+  echo "comparator_loop: the loop gain never falls through 0 dB between 1 Hz and 100 MHz"
+  quit 1
+end
+meas ac crossing_phase find loop_phase at=$&unity
+let phase_margin_deg = 180 + crossing_phase
+let unity_gain_khz = unity/1000
+let dc_gain_db = loop_db[0]
+echo "phase_margin_deg = $&phase_margin_deg"
+echo "unity_gain_khz = $&unity_gain_khz"
+echo "loop_gain_1hz_db = $&dc_gain_db"
+echo "isum_mv = $isum_rest"
+.endc
+.end

@@ -1,0 +1,59 @@
+Design review
+=============
+
+The plan was reviewed once before any circuit existed, by reviewers who had no part in it and worked concrete cases by hand. The table below carries each finding into this design: the failing case as we understood it, its severity, what the circuit does about it, and the run that covers it. Figures named here come from the schematic unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 34 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Covered by
+   * - 1
+     - The regulated-cascode loop at 4 nA. The 1 pF of the source puts a pole near 20 kHz on the input node, and a 10 nA amplifier into 0.3 pF crosses over at about 50 kHz with 8 to 24 degrees of margin.
+     - serious
+     - The regulating amplifier runs near 1 nA with a cap_cmim on its output, so the loop crosses near 5 kHz, well below the input pole.
+     - Row conveyor_stability at 4 nA and 200 nA, every corner (bench conveyor_loop).
+   * - 2
+     - Normalizer tail headroom. With S3/S1 of 12, a sum (I1 + I2) of 0.8 IB after a run of zeros at 20 nA leaves the tail 72 to 92 mV at slow and 0 C, and IB runs low on the zeros only.
+     - serious
+     - S3/S1 is 80, taken from the slow-corner operating point with I1 = I2 = 0.4 IB rather than from the kappa of the model cards. The output pair has the same 1 um channel as the input diodes, so both pairs share one kappa. The tail is one long bias unit without a cascode.
+     - Project row tail_margin at slow (bench normalizer_op, at least 100 mV); row flatness at slow.
+   * - 3
+     - Bandwidth budgeted node by node. Two poles near 29 kHz already give 20 kHz, and the larger S3/S1 of finding 2 loads node A further.
+     - serious
+     - The budget is for the chain. Every node outside vlog, the input diodes and the output mirror is placed above 100 kHz.
+     - Row bandwidth at slow (bench bandwidth). Until the conveyor and normalizer are drawn it runs on the schematic.
+   * - 4
+     - Log stage at ff, 1.32 V and 70 C. The lv NMOS threshold is low enough that a diode-connected log device at 4 nA sits near 45 mV, below 4 UT, so it leaves saturation while its copies do not and compresses the on/off ratio.
+     - serious
+     - Sizing cannot hold the gate at 150 mV without strong inversion at 200 nA, so the log device has a level-shifted connection: a 1 nA drain hold amplifier holds its drain near 0.2 V and drives its gate (vlog). The gate itself still sits at 45 mV at fast and 4 nA. Every NMOS diode that carries a few nA is a long stack.
+     - Project row vlog_floor: the log device's drain at 4 nA, every corner, at least 150 mV (bench conveyor_op, which also prints vlog).
+   * - 5
+     - Moderate inversion understated. At an inversion coefficient of 0.1 the input diodes expand the loop by 0.56 dB more at 200 nA than at 20 nA, with signs that differ by corner.
+     - moderate
+     - Flatness is taken as a signed sum at each corner. The input diodes are W/L 8, which bounds the tail's S3 through finding 2. The source loss at 20 nA works against the expansion at 200 nA.
+     - Rows flatness and flatness_600, every corner (benches flatness and flatness_wide).
+   * - 6
+     - Trim DAC switch leakage at 70 C. At 30 pA for each off switch the mid-scale step grows to 2.4 LSB, and the mismatch rows at typical would not see it.
+     - moderate
+     - At most 10 pA for each off steering switch at 70 C, and the largest step under 1.5 LSB at every corner.
+     - Project row dac_step, every corner (bench dac_steps, which also prints the leakage).
+   * - 7
+     - Logic power. The Liberty figures give about 45 nW for the trim logic with its clock running.
+     - moderate
+     - The power budget is about 0.64 uW in all, under 0.8 uW.
+     - Row power (bench power, transistors and the RTL through d_cosim).
+   * - 8
+     - The comparator's input loop. With about 0.4 pF on isum, a 5 nA starved first stage and the 0.5 nA hold current of the hysteresis, the margin is 9 to 34 degrees, and compensating it slows a half-LSB decision to 13 cycles.
+     - moderate
+     - A low-gain first stage inside the loop, with the gain after it.
+     - Row comparator_stability at 0.5 nA and 10 nA, every corner (bench comparator_loop); the trim at slow in bench startup.
+   * - 9
+     - CI time. About 400 ms of whole-slicer transient fits on 8 cores only with the logic as RTL.
+     - moderate
+     - Decks run the trim logic through d_cosim with kit buffer cells on transistors at the boundary.
+     - CI wall time in the README.
