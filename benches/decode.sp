@@ -14,6 +14,8 @@ Xdata_load data_load data vdd 0 sg13g2_buf_1
 Xdone_load done_load trim_done vdd 0 sg13g2_buf_1
 
 .control
+* XSPICE devices drop trtol to 1; the standard 7 keeps the analog step control
+set xtrtol=7
 save v(data) v(trim_done)
 tran 1u 10.6m
 

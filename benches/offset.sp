@@ -24,6 +24,8 @@ Itest 0 isum PWL(0 {-span} {first_up} {-span} {first_up+ramp} {span} {first_up+2
 + {second_up+2*ramp} {-span})
 
 .control
+* XSPICE devices drop trtol to 1; the standard 7 keeps the analog step control
+set xtrtol=7
 save v(data) v(trim_done) v(ibias)
 tran 1u 6.4m
 

@@ -18,4 +18,4 @@ The hysteresis currents (0.5 nA each, from series stacks of bias units) were fir
 - Every PMOS switch has its well at vdd, and every NMOS switch its body at vss.
 - The controls come from the rail-to-rail output through a NAND and a NOR, so exactly one current acts at a time.
 
-With these changes the hysteresis is 1.15 to 1.18 nA wide at every corner, measured with a 0.3 pF stand-in on isum and a ramp of 1.5 nA/ms, which adds about 0.08 nA. The transient still stops at tt and fast under reltol=1e-4 and Gear alone. It runs with abstol=1e-15 and chgtol=1e-17, which suit currents of tens of picoamps. The dac_steps bench sets both options itself. The other decks that switch the comparator need them too.
+With these changes the hysteresis is 1.15 to 1.18 nA wide at every corner, measured with a 0.3 pF stand-in on isum and a ramp of 1.5 nA/ms, which adds about 0.08 nA. The transient still stops at tt and fast under reltol=1e-4 and Gear alone. It runs with abstol=1e-15 and chgtol=1e-17, which suit currents of tens of picoamps. Both options are now in the [spice] options of the slicer configuration, so every deck runs with them.
