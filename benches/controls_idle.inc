@@ -1,5 +1,4 @@
-* CONTROLS HELD AT THEIR RESET STATE THROUGH 1 KOHM
-Rhyst hyst_off 0 1k
+* TRIM CODE HELD AT MID-SCALE THROUGH 1 KOHM
 Rd4 d4 0 1k
 Rd3 d3 0 1k
 Rd2 d2 0 1k

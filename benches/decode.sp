@@ -1,10 +1,10 @@
-* decode: 0xF2C8 at 2 kb/s and 80% depth after the start-up trim
-.param lev={ienv} t0=2.5m t_en=200u test_level=0
+* decode: 0xF2C8 at 2 kb/s and 80% depth after power-up and the trim
+.param lev={ienv} t0=3.2m t_en=1m test_level=0
 .csparam pattern_start={t0}
 .csparam bit_time={bit}
 .csparam supply={vdd}
 
-.include benches/supply.inc
+.include benches/powerup.inc
 .include benches/digital.inc
 .include circuits/slicer.spice
 .include benches/pattern.inc
@@ -17,7 +17,7 @@ Xdone_load done_load trim_done vdd 0 sg13g2_buf_1
 * XSPICE devices drop trtol to 1; the standard 7 keeps the analog step control
 set xtrtol=7
 save v(data) v(trim_done)
-tran 1u 10.6m
+tran 1u 11.3m
 
 compose pattern values 1 1 1 1 0 0 1 0 1 1 0 0 1 0 0 0
 let errors = 0
@@ -29,7 +29,7 @@ while k < 16
   if level < 0
     let errors = errors + 1
   else
-    let decoded = level > supply/2
+    let decoded = level gt supply/2
     if decoded ne pattern[k]
       let errors = errors + 1
     end
@@ -39,7 +39,7 @@ end
 
 let done_level = -1
 meas tran done_level find v(trim_done) at=$&pattern_start
-let trimmed = done_level > supply/2
+let trimmed = done_level gt supply/2
 echo "bit_errors = $&errors"
 echo "trimmed_before_pattern = $&trimmed"
 .endc

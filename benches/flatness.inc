@@ -1,13 +1,16 @@
 * FLATNESS RUN: PATTERN AT EACH LEVEL, AMPLITUDE FROM ISUM AT MID-BIT
-.param lev=20n t0=200u
+.param lev=20n t0=1.2m
 .csparam pattern_start={t0}
 .csparam bit_time={bit}
 
-.include benches/supply.inc
+.include benches/powerup.inc
 .include benches/pattern.inc
 .include benches/chain.inc
 
-Rtie tie 0 1k
+* tie closed for the first millisecond, so the tracker starts at the mean
+Vtie tie_drive 0 PWL(0 {vdd} 1m {vdd} 1.0001m 0)
+Rtie tie_drive tie 1k
+Rhyst hyst_off 0 1k
 .include benches/controls_idle.inc
 
 .control
@@ -20,7 +23,7 @@ while n < nlevels
   let level_now = levels[n]
   alterparam lev = $&level_now
   reset
-  tran 2u {8.3m}
+  tran 2u 9.3m
 
   let sum_ones = 0
   let sum_zeros = 0

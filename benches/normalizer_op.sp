@@ -10,6 +10,9 @@ I1 i1 0 4n
 I2 i2 0 4n
 
 .include benches/controls_idle.inc
+* Hysteresis off: ngspice finds no DC operating point with it on. It acts only inside the
+* comparator, after its input loop.
+Rhyst hyst_off vdd 1k
 
 .control
 op

@@ -1,13 +1,13 @@
 * offset: thresholds with the inputs tied, before and after the trim
-.param lev=20n t_en=2.3m test_level={vdd} span=2.5n ramp=1m
-.param first_up=0.1m second_up=4.3m
+.param lev=20n t_en=3.2m test_level={vdd} span=2.5n ramp=1m
+.param first_up=1m second_up=5.2m
 .csparam span_now={span}
 .csparam ramp_time={ramp}
 .csparam ramp_starts={first_up}
 .csparam second_ramp={second_up}
 .csparam supply={vdd}
 
-.include benches/supply.inc
+.include benches/powerup.inc
 .include benches/digital.inc
 .include benches/chain.inc
 .include circuits/trim_logic.spice
@@ -27,7 +27,7 @@ Itest 0 isum PWL(0 {-span} {first_up} {-span} {first_up+ramp} {span} {first_up+2
 * XSPICE devices drop trtol to 1; the standard 7 keeps the analog step control
 set xtrtol=7
 save v(data) v(trim_done) v(ibias)
-tran 1u 6.4m
+tran 1u 7.3m
 
 let half = supply/2
 let slope = 2*span_now/ramp_time

@@ -1,8 +1,8 @@
 * power: supply power with a 200 nA envelope, averaged over 2 ms after the trim
-.param t_en=200u test_level=0
+.param t_en=1m test_level=0
 .csparam supply={vdd}
 
-.include benches/supply.inc
+.include benches/powerup.inc
 .include benches/digital.inc
 .include circuits/slicer.spice
 
@@ -18,15 +18,15 @@ Xdone_load done_load trim_done vdd 0 sg13g2_buf_1
 * XSPICE devices drop trtol to 1; the standard 7 keeps the analog step control
 set xtrtol=7
 save i(vsupply) v(trim_done)
-tran 1u 4.2m
+tran 1u 5m
 let half = supply/2
 let done_time = -1
 meas tran done_time when v(trim_done)=$&half rise=1
-if done_time < 0 or done_time > 2.1m
-  echo "power: trim not done by 2.1 ms"
+if done_time < 0 or done_time > 2.9m
+  echo "power: trim not done by 2.9 ms"
   quit 1
 end
-meas tran supply_current avg i(vsupply) from=2.2m to=4.2m
+meas tran supply_current avg i(vsupply) from=3m to=5m
 let supply_uw = -supply_current*supply*1e6
 echo "supply_uw = $&supply_uw"
 .endc

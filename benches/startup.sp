@@ -1,14 +1,10 @@
 * startup: supply ramp from zero, bias settling, trim from enable at 1 ms
-.param t_en=1m test_level=0 ramp_time=50u
+.param t_en=1m test_level=0
 .csparam enable_time={t_en}
 .csparam clock_period={tclk}
 .csparam supply={vdd}
 
-Vsupply vsupply 0 PWL(0 0 {ramp_time} {vdd})
-Rsupply vsupply vdd 1
-Ibias ibias 0 10n
-Rbias ibias 0 1G
-Cbias ibias 0 1p
+.include benches/powerup.inc
 .include benches/digital.inc
 .include circuits/slicer.spice
 
@@ -36,9 +32,11 @@ foreach node ibias xdut.vbpc xdut.vbn
     echo "startup: no final value on $node"
     quit 1
   end
-  let outside = (abs(v($node) - final) > 0.02*abs(final)) * (time < 0.95m)
+  let outside = (abs(v($node) - final) gt 0.02*abs(final)) * (time lt 0.95m)
   let last = maximum(outside*index)
-  let settle = max(settle, time[last])
+  if time[last] gt settle
+    let settle = time[last]
+  end
 end
 
 let half = supply/2

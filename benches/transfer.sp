@@ -11,23 +11,29 @@ I1 i1 0 20n
 I2 i2 0 20n
 
 .include benches/controls_idle.inc
+* Hysteresis off: ngspice finds no DC operating point with it on. It acts only inside the
+* comparator, after its input loop.
+Rhyst hyst_off vdd 1k
 
 .control
 echo "level,i1,i2,isum,ib" > transfer.csv
 compose levels values 20n 63n 200n
 let n = 0
 while n < 3
+  let level_now = levels[n]
+  let first = level_now/10
+  let last = level_now*10
+  let step = level_now/20
+  alter i2 dc = level_now
+  dc i1 $&first $&last $&step
+  let isum_out = i(vsum)
+  let ib = 10n + v(ibias)/1G
   let k = 0
-  while k < 21
-    let i2_now = levels[n]
-    let i1_now = levels[n]*10^((k - 10)/10)
-    alter i1 dc = i1_now
-    alter i2 dc = i2_now
-    op
-    let isum_now = i(vsum)
-    let ib_now = 10n + v(ibias)/1G
-    let level_now = levels[n]
-    echo "$&level_now,$&i1_now,$&i2_now,$&isum_now,$&ib_now" >> transfer.csv
+  while k < length(isum_out)
+    let i1_now = first + k*step
+    let isum_now = isum_out[k]
+    let ib_now = ib[k]
+    echo "$&level_now,$&i1_now,$&level_now,$&isum_now,$&ib_now" >> transfer.csv
     let k = k + 1
   end
   let n = n + 1
