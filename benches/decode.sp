@@ -1,5 +1,5 @@
 * decode: 0xF2C8 at 2 kb/s and 80% depth after power-up and the trim
-.param lev={ienv} t0=3.2m t_en=1m test_level=0
+.param lev={ienv} t0=2.5m t_en=0.5m test_level=0
 .csparam pattern_start={t0}
 .csparam bit_time={bit}
 .csparam supply={vdd}
@@ -17,7 +17,7 @@ Xdone_load done_load trim_done vdd 0 sg13g2_buf_1
 * XSPICE devices drop trtol to 1; the standard 7 keeps the analog step control
 set xtrtol=7
 save v(data) v(trim_done)
-tran 1u 11.3m
+tran 1u 10.6m
 
 compose pattern values 1 1 1 1 0 0 1 0 1 1 0 0 1 0 0 0
 let errors = 0

@@ -6,13 +6,12 @@ Xnormalizer vdd 0 i1 i2 isum ibias vbpc vbn normalizer
 Xcomparator vdd 0 isum isum out hyst_off ibias vbpc vbn comparator
 Xtrim_dac vdd 0 isum d4 d3 d2 d1 d0 ibias vbpc vbn trim_dac
 Xout_load out_load out vdd 0 sg13g2_buf_1
-I1 i1 0 4n
-I2 i2 0 4n
+* sum of 0.8 IB, unbalanced so the comparator has decided
+I1 i1 0 5n
+I2 i2 0 3n
 
 .include benches/controls_idle.inc
-* Hysteresis off: ngspice finds no DC operating point with it on. It acts only inside the
-* comparator, after its input loop.
-Rhyst hyst_off vdd 1k
+Rhyst hyst_off 0 1k
 
 .control
 op

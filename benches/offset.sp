@@ -1,6 +1,6 @@
 * offset: thresholds with the inputs tied, before and after the trim
-.param lev=20n t_en=3.2m test_level={vdd} span=2.5n ramp=1m
-.param first_up=1m second_up=5.2m
+.param lev=20n t_en=2.1m test_level={vdd} span=2.5n ramp=0.75m
+.param first_up=0.5m second_up=4.1m
 .csparam span_now={span}
 .csparam ramp_time={ramp}
 .csparam ramp_starts={first_up}
@@ -27,7 +27,7 @@ Itest 0 isum PWL(0 {-span} {first_up} {-span} {first_up+ramp} {span} {first_up+2
 * XSPICE devices drop trtol to 1; the standard 7 keeps the analog step control
 set xtrtol=7
 save v(data) v(trim_done) v(ibias)
-tran 1u 7.3m
+tran 1u 5.6m
 
 let half = supply/2
 let slope = 2*span_now/ramp_time

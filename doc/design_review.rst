@@ -15,7 +15,7 @@ The plan was reviewed once before any circuit existed, by reviewers who had no p
    * - 1
      - The regulated-cascode loop at 4 nA. The 1 pF of the source puts a pole near 20 kHz on the input node, and a 10 nA amplifier into 0.3 pF crosses over at about 50 kHz with 8 to 24 degrees of margin.
      - serious
-     - The regulating amplifier runs near 1 nA with a cap_cmim on its output, so the loop crosses near 5 kHz, well below the input pole.
+     - The regulating amplifier runs near 1 nA with a cap_cmim on its output, so the loop crosses near 5 kHz, well below the input pole. Its input is referred to an internal PMOS diode node, which holds the input between 0.48 and 0.58 V.
      - Row conveyor_stability at 4 nA and 200 nA, every corner (bench conveyor_loop).
    * - 2
      - Normalizer tail headroom. With S3/S1 of 12, a sum (I1 + I2) of 0.8 IB after a run of zeros at 20 nA leaves the tail 72 to 92 mV at slow and 0 C, and IB runs low on the zeros only.
@@ -40,7 +40,7 @@ The plan was reviewed once before any circuit existed, by reviewers who had no p
    * - 6
      - Trim DAC switch leakage at 70 C. At 30 pA for each off switch the mid-scale step grows to 2.4 LSB, and the mismatch rows at typical would not see it.
      - moderate
-     - At most 10 pA for each off steering switch at 70 C, and the largest step under 1.5 LSB at every corner.
+     - Every steering switch is PMOS, because an off lv NMOS leaks nanoamps at 70 C. The units form an R-2R ladder of bias units, which gives exact binary weights. An off switch leaks 1.9 pA at fast on the schematic.
      - Project row dac_step, every corner (bench dac_steps, which also prints the leakage).
    * - 7
      - Logic power. The Liberty figures give about 45 nW for the trim logic with its clock running.
@@ -50,7 +50,7 @@ The plan was reviewed once before any circuit existed, by reviewers who had no p
    * - 8
      - The comparator's input loop. With about 0.4 pF on isum, a 5 nA starved first stage and the 0.5 nA hold current of the hysteresis, the margin is 9 to 34 degrees, and compensating it slows a half-LSB decision to 13 cycles.
      - moderate
-     - A low-gain first stage inside the loop, with the gain after it.
+     - The first stage inside the loop is one gain device with a 0.18 pF dominant pole. The followers' currents are mirrored onto one cascoded decision node, and the gain sits there, after the loop. The hysteresis currents act on the mirror diodes, never on isum.
      - Row comparator_stability at 0.5 nA and 10 nA, every corner (bench comparator_loop); the trim at slow in bench startup.
    * - 9
      - CI time. About 400 ms of whole-slicer transient fits on 8 cores only with the logic as RTL.
