@@ -6,6 +6,9 @@
 
 .include benches/powerup.inc
 .include benches/digital.inc
+* clock from power-up to after the search; a running clock makes the pattern
+* about five times slower to simulate
+Vgate clk_gate 0 PWL(0 1 {78.75*tclk} 1 {78.75*tclk+100n} 0)
 .include circuits/slicer.spice
 .include benches/pattern.inc
 

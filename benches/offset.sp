@@ -9,6 +9,10 @@
 
 .include benches/powerup.inc
 .include benches/digital.inc
+* clock for the test_tie synchroniser and for the search; a running clock makes
+* the ramps about five times slower to simulate
+Vgate clk_gate 0 PWL(0 1 {10.75*tclk} 1 {10.75*tclk+100n} 0 {66.75*tclk} 0 {66.75*tclk+100n} 1
++ {127.75*tclk} 1 {127.75*tclk+100n} 0)
 .include benches/chain.inc
 .include circuits/trim_logic.spice
 Xlogic vdd 0 clk rst_n trim_en test_tie data d4 d3 d2 d1 d0 tie hyst_off trim_done trim_logic

@@ -4,6 +4,8 @@
 
 .include benches/powerup.inc
 .include benches/digital.inc
+* clock always running
+Vgate clk_gate 0 1
 .include circuits/slicer.spice
 
 Ienv 0 ienv dc 200n

@@ -6,6 +6,8 @@
 
 .include benches/powerup.inc
 .include benches/digital.inc
+* clock always running
+Vgate clk_gate 0 1
 .include circuits/slicer.spice
 
 * slowest tie charge is at the lowest envelope
