@@ -35,7 +35,31 @@ The conveyor holds the input node still and passes the envelope into a log devic
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from the schematic (no block is drawn yet), simulated by `signoff run signoff/slicer.toml` in a clean clone on 2026-12-21, with the kit's corner models: tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C) and fast (ff, 1.32 V, 70 C). None comes from an extracted layout or from the model, which do not exist yet. Rows that are missed or not yet built are listed in signoff/pending.
+
+| Row | Limit | tt | slow | fast | Status |
+|---|---|---|---|---|---|
+| decode_typical, bit errors at 20 and 200 nA | 0 | 0 and 0 | | | met |
+| decode_corners, bit errors at 20 and 200 nA | 0 | 0 and 0 | DECODE_SLOW | DECODE_FAST | DECODE_STATUS |
+| flatness, 20 to 200 nA | 1.5 dB | 0.32 dB | 0.35 dB | 1.65 dB | missed at fast |
+| flatness_600 (stretch), 20 to 600 nA | 1.5 dB | 0.65 dB | 1.02 dB | 2.52 dB | printed |
+| bandwidth at 20 nA | 20 kHz min | | 54.3 kHz | | met |
+| offset_trimmed, 20 mismatch samples | +/- 3% of IB | OFFSET_AFTER | | | OFFSET_STATUS |
+| offset_untrimmed (stretch) | +/- 20% of IB | OFFSET_BEFORE | | | printed |
+| trim_cycles | 64 | 56.0 | STARTUP_SLOW | 56.0 | met |
+| bias_startup | 1.0 ms | 0.10 ms | | 0.11 ms | met |
+| power at 200 nA | 0.8 uW | 0.58 uW | | | met |
+| conveyor_stability at 4 and 200 nA | 45 deg min | 62.4, 76.2 | 62.5, 74.1 | 68.1, 83.8 | met |
+| tracker_stability | 45 deg min | 89.2 | 89.1 | 93.5 | met |
+| comparator_stability at 0.5 and 10 nA | 45 deg min | 70.7, 79.6 | 68.0, 78.9 | 82.9, 94.5 | met |
+| vlog_floor, log device drain at 4 nA (own row) | 150 mV min | 196 mV | 181 mV | 196 mV | met |
+| tail_margin at 0.8 IB (own row) | 100 mV min | | 100.2 mV | | met |
+| dac_step, largest step (own row) | 1.5 LSB | 1.10 | 1.08 | 1.15 | met |
+| model_agreement, model_pattern, logic and flow rows | | | | | not built, pending |
+
+The log device's gate (vlog) itself sits at 120 mV (tt), 179 mV (slow) and 45 mV (fast) at 4 nA, because the kit's lv NMOS threshold is that low when fast and hot. The design holds the device's drain instead, which is what keeps it saturated (doc/design_review.rst, finding 4). The normalized transfer against the ideal translinear equation, IB (I1 - I2)/(I1 + I2), is recorded by the transfer bench: the largest error is TRANSFER_ERR of IB at tt, at 200 nA, where the input diodes enter moderate inversion.
+
+The whole-slicer decks power up from zero supply, because ngspice finds no DC operating point of the slicer with the comparator's hysteresis on (doc/failures/slicer-dc_operating_point.md). The decode and offset decks also stop the 32 kHz clock outside the trim search, because a running clock makes the whole-slicer transient about five times slower. The power bench keeps the clock running.
 
 ## Running it
 
