@@ -40,14 +40,14 @@ All figures below come from the schematic (no block is drawn yet), simulated by 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
 | decode_typical, bit errors at 20 and 200 nA | 0 | 0 and 0 | | | met |
-| decode_corners, bit errors at 20 and 200 nA | 0 | 0 and 0 | DECODE_SLOW | DECODE_FAST | DECODE_STATUS |
+| decode_corners, bit errors at 20 and 200 nA | 0 | 0 and 0 | 0 and 0 | 0 and 0 | met |
 | flatness, 20 to 200 nA | 1.5 dB | 0.32 dB | 0.35 dB | 1.65 dB | missed at fast |
 | flatness_600 (stretch), 20 to 600 nA | 1.5 dB | 0.65 dB | 1.02 dB | 2.52 dB | printed |
 | bandwidth at 20 nA | 20 kHz min | | 54.3 kHz | | met |
 | offset_trimmed, 20 mismatch samples | +/- 3% of IB | OFFSET_AFTER | | | OFFSET_STATUS |
 | offset_untrimmed (stretch) | +/- 20% of IB | OFFSET_BEFORE | | | printed |
-| trim_cycles | 64 | 56.0 | STARTUP_SLOW | 56.0 | met |
-| bias_startup | 1.0 ms | 0.10 ms | | 0.11 ms | met |
+| trim_cycles | 64 | 56.0 (1) | (2) | 56.0 | met at tt and fast |
+| bias_startup | 1.0 ms | 0.10 ms (1) | (2) | 0.11 ms | met at tt and fast |
 | power at 200 nA | 0.8 uW | 0.58 uW | | | met |
 | conveyor_stability at 4 and 200 nA | 45 deg min | 62.4, 76.2 | 62.5, 74.1 | 68.1, 83.8 | met |
 | tracker_stability | 45 deg min | 89.2 | 89.1 | 93.5 | met |
