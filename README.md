@@ -35,7 +35,7 @@ The conveyor holds the input node still and passes the envelope into a log devic
 
 ## Results
 
-All figures below come from the schematic (no block is drawn yet), simulated by `signoff run signoff/slicer.toml` in a clean clone on 2026-12-21, with the kit's corner models: tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C) and fast (ff, 1.32 V, 70 C). None comes from an extracted layout or from the model, which do not exist yet. Rows that are missed or not yet built are listed in signoff/pending.
+All figures below come from the schematic (no block is drawn yet), simulated by `signoff run signoff/slicer.toml` in a clean clone on 2026-12-21 (that run stopped on an error before its end, see the notes below the table), with the kit's corner models: tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C) and fast (ff, 1.32 V, 70 C). None comes from an extracted layout or from the model, which do not exist yet. Rows that are missed or not yet built are listed in signoff/pending.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
@@ -44,10 +44,10 @@ All figures below come from the schematic (no block is drawn yet), simulated by 
 | flatness, 20 to 200 nA | 1.5 dB | 0.32 dB | 0.35 dB | 1.65 dB | missed at fast |
 | flatness_600 (stretch), 20 to 600 nA | 1.5 dB | 0.65 dB | 1.02 dB | 2.52 dB | printed |
 | bandwidth at 20 nA | 20 kHz min | | 54.3 kHz | | met |
-| offset_trimmed, mismatch samples | +/- 3% of IB | -1.65% to +0.20% (3) | | | met in the samples run (3) |
+| offset_trimmed, mismatch samples | +/- 3% of IB | -1.65% to +0.20% (3) | | | met in all 20 samples (3) |
 | offset_untrimmed (stretch) | +/- 20% of IB | -11.24% to +2.29% (3) | | | printed |
-| trim_cycles | 64 | 56.0 (1) | (2) | 56.0 | met at tt and fast |
-| bias_startup | 1.0 ms | 0.10 ms (1) | (2) | 0.11 ms | met at tt and fast |
+| trim_cycles | 64 | 56.0 (1) | (2) | 56.0 (1) | met at tt and fast |
+| bias_startup | 1.0 ms | 0.10 ms (1) | (2) | 0.11 ms (1) | met at tt and fast |
 | power at 200 nA | 0.8 uW | 0.58 uW | | | met |
 | conveyor_stability at 4 and 200 nA | 45 deg min | 62.4, 76.2 | 62.5, 74.1 | 68.1, 83.8 | met |
 | tracker_stability | 45 deg min | 89.2 | 89.1 | 93.5 | met |
@@ -59,7 +59,7 @@ All figures below come from the schematic (no block is drawn yet), simulated by 
 
 The log device's gate (vlog) itself sits at 120 mV (tt), 179 mV (slow) and 45 mV (fast) at 4 nA, because the kit's lv NMOS threshold is that low when fast and hot. The design holds the device's drain instead, which is what keeps it saturated (doc/design_review.rst, finding 4). The normalized transfer against the ideal translinear equation, IB (I1 - I2)/(I1 + I2), is recorded by the transfer bench: the largest error is 6.0% of IB at tt, at 200 nA, where the input diodes enter moderate inversion (single-bench run `signoff sim signoff/slicer.toml transfer --corner tt`).
 
-Notes to the table: (1) from that run for fast, and for tt from the single-bench run `signoff sim signoff/slicer.toml startup --corner tt`, because the tt and slow start-up runs of the whole run were stopped by hand; (2) slow was not run to completion; (3) 17 of the 20 samples had finished when this was written; signoff/pending and the CI log hold the full set.
+Notes to the table: (1) the start-up runs finished after signoff itself had stopped on an error (some of its ngspice runs had been killed by hand), so these figures were read from the run logs and were not judged by signoff; (2) slow had not finished; (3) read from the 20 run logs in the same way.
 
 The whole-slicer decks power up from zero supply, because ngspice finds no DC operating point of the slicer with the comparator's hysteresis on (doc/failures/slicer-dc_operating_point.md). The decode and offset decks also stop the 32 kHz clock outside the trim search, because a running clock makes the whole-slicer transient about five times slower. The power bench keeps the clock running.
 
@@ -70,7 +70,7 @@ The whole-slicer decks power up from zero supply, because ngspice finds no DC op
 
 The project needs the `signoff` command, which judges every figure against the locked limits in signoff/slicer.limits.toml. Only a run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which `make test` prints. It also needs ngspice with d_cosim, Icarus Verilog, Yosys with read_slang and the IHP SG13G2 PDK under PDK_ROOT. CI runs `.ci/run`, which installs pytest and calls `make test`.
 
-CI wall time is above the 30-minute aim. The first whole run on 8 cores had reached about 42 minutes with the last offset samples and the start-up runs still going, because each of the 20 mismatch samples of the offset bench takes about 10 CPU minutes of whole-slicer transient and signoff runs eight at a time. Every whole-slicer deck spends most of its time at the clock edges in the boundary buffers of the trim logic.
+CI wall time is above the 30-minute aim. The first whole run on 8 cores was not completed (signoff stopped on a run log that had been removed by hand), and its runs were still going after 48 minutes, because each of the 20 mismatch samples of the offset bench takes about 10 CPU minutes of whole-slicer transient and signoff runs eight at a time. Every whole-slicer deck spends most of its time at the clock edges in the boundary buffers of the trim logic.
 
 ## Layout of the repository
 
