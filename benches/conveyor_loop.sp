@@ -21,24 +21,10 @@ Vbreak xsense ienv dc 0 ac 1
 save v(ienv) v(xsense)
 ac dec 50 1 100meg
 let loop = -v(ienv)/v(xsense)
-let loop_db = db(loop)
-let loop_phase = cph(loop)*180/pi
-let start_phase = loop_phase[0]
-if start_phase > 45 | start_phase < -135
-  echo "conveyor_loop: loop gain at 1 Hz is not negative feedback (phase $&start_phase deg)"
-  quit 1
-end
-let unity = -1
-meas ac unity when loop_db=0 fall=1
-if unity < 0
-  echo "conveyor_loop: the loop gain never falls through 0 dB between 1 Hz and 100 MHz"
-  quit 1
-end
-meas ac crossing_phase find loop_phase at=$&unity
-let phase_margin_deg = 180 + crossing_phase
+set loop_name = conveyor_loop
+.include benches/loop_margin.inc
 let unity_gain_khz = unity/1000
 let dc_gain_db = loop_db[0]
-echo "phase_margin_deg = $&phase_margin_deg"
 echo "unity_gain_khz = $&unity_gain_khz"
 echo "loop_gain_1hz_db = $&dc_gain_db"
 .endc

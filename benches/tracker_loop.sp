@@ -21,23 +21,9 @@ Vbreak fb vmean dc 0 ac 1
 save v(vmean) v(fb) v(vlog)
 ac dec 50 1m 1meg
 let loop = -v(vmean)/v(fb)
-let loop_db = db(loop)
-let loop_phase = cph(loop)*180/pi
-let start_phase = loop_phase[0]
-if start_phase > 45 | start_phase < -135
-  echo "tracker_loop: loop gain at 1 mHz is not negative feedback (phase $&start_phase deg)"
-  quit 1
-end
-let unity = -1
-meas ac unity when loop_db=0 fall=1
-if unity < 0
-  echo "tracker_loop: the loop gain never falls through 0 dB between 1 mHz and 1 MHz"
-  quit 1
-end
-meas ac crossing_phase find loop_phase at=$&unity
-let phase_margin_deg = 180 + crossing_phase
+set loop_name = tracker_loop
+.include benches/loop_margin.inc
 let unity_gain_hz = unity
-echo "phase_margin_deg = $&phase_margin_deg"
 echo "unity_gain_hz = $&unity_gain_hz"
 
 * The follower settles to vlog plus its offset, so the final value is the
