@@ -6,9 +6,9 @@
 
 .include benches/powerup.inc
 .include benches/digital.inc
-* clock from power-up to after the search; a running clock makes the pattern
-* about five times slower to simulate
-Vgate clk_gate 0 PWL(0 1 {78.75*tclk} 1 {78.75*tclk+100n} 0)
+* clock from three cycles before the enable to after the search; a running clock is the
+* largest cost of the whole-slicer transient
+Vgate clk_gate 0 PWL(0 0 {12.75*tclk} 0 {12.75*tclk+100n} 1 {78.75*tclk} 1 {78.75*tclk+100n} 0)
 .include circuits/slicer.spice
 .include benches/pattern.inc
 
@@ -20,7 +20,7 @@ Xdone_load done_load trim_done vdd 0 sg13g2_buf_1
 * XSPICE devices drop trtol to 1; the standard 7 keeps the analog step control
 set xtrtol=7
 save v(data) v(trim_done)
-tran 1u 10.6m
+tran 5u 10.6m
 
 compose pattern values 1 1 1 1 0 0 1 0 1 1 0 0 1 0 0 0
 let errors = 0

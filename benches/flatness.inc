@@ -23,7 +23,7 @@ while n < nlevels
   let level_now = levels[n]
   alterparam lev = $&level_now
   reset
-  tran 2u 9.3m
+  tran 5u 9.3m
 
   let sum_ones = 0
   let sum_zeros = 0

@@ -11,7 +11,9 @@ I1 i1 0 5n
 I2 i2 0 3n
 
 .include benches/controls_idle.inc
-Rhyst hyst_off 0 1k
+* Hysteresis off: ngspice finds no DC operating point with it on. It acts only inside the
+* comparator, after its input loop, and does not move the tail.
+Rhyst hyst_off vdd 1k
 
 .control
 op

@@ -11,7 +11,7 @@
 .include benches/digital.inc
 * clock for the test_tie synchroniser and for the search; a running clock makes
 * the ramps about five times slower to simulate
-Vgate clk_gate 0 PWL(0 1 {10.75*tclk} 1 {10.75*tclk+100n} 0 {66.75*tclk} 0 {66.75*tclk+100n} 1
+Vgate clk_gate 0 PWL(0 1 {4.75*tclk} 1 {4.75*tclk+100n} 0 {66.75*tclk} 0 {66.75*tclk+100n} 1
 + {127.75*tclk} 1 {127.75*tclk+100n} 0)
 .include benches/chain.inc
 .include circuits/trim_logic.spice
@@ -31,7 +31,7 @@ Itest 0 isum PWL(0 {-span} {first_up} {-span} {first_up+ramp} {span} {first_up+2
 * XSPICE devices drop trtol to 1; the standard 7 keeps the analog step control
 set xtrtol=7
 save v(data) v(trim_done) v(ibias)
-tran 1u 5.6m
+tran 2u 5.6m
 
 let half = supply/2
 let slope = 2*span_now/ramp_time

@@ -1,5 +1,5 @@
-* power: supply power with a 200 nA envelope, averaged over 2 ms after the trim
-.param t_en=1m test_level=0
+* power: supply power with a 200 nA envelope, averaged over 1 ms (32 clock cycles) after the trim
+.param t_en=0.3m test_level=0
 .csparam supply={vdd}
 
 .include benches/powerup.inc
@@ -20,15 +20,15 @@ Xdone_load done_load trim_done vdd 0 sg13g2_buf_1
 * XSPICE devices drop trtol to 1; the standard 7 keeps the analog step control
 set xtrtol=7
 save i(vsupply) v(trim_done)
-tran 1u 5m
+tran 5u 3.2m
 let half = supply/2
 let done_time = -1
 meas tran done_time when v(trim_done)=$&half rise=1
-if done_time < 0 or done_time > 2.9m
-  echo "power: trim not done by 2.9 ms"
+if done_time < 0 or done_time > 2.15m
+  echo "power: trim not done by 2.15 ms"
   quit 1
 end
-meas tran supply_current avg i(vsupply) from=3m to=5m
+meas tran supply_current avg i(vsupply) from=2.2m to=3.2m
 let supply_uw = -supply_current*supply*1e6
 echo "supply_uw = $&supply_uw"
 .endc

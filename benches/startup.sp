@@ -6,8 +6,9 @@
 
 .include benches/powerup.inc
 .include benches/digital.inc
-* clock always running
-Vgate clk_gate 0 1
+* clock from three cycles before the enable; the logic idles under reset and synchroniser
+* before it, and a running clock is the largest cost of the whole-slicer transient
+Vgate clk_gate 0 PWL(0 0 {28.75*tclk} 0 {28.75*tclk+100n} 1)
 .include circuits/slicer.spice
 
 * slowest tie charge is at the lowest envelope
@@ -23,7 +24,7 @@ Xdone_load done_load trim_done vdd 0 sg13g2_buf_1
 * XSPICE devices drop trtol to 1; the standard 7 keeps the analog step control
 set xtrtol=7
 save v(ibias) v(xdut.vbpc) v(xdut.vbn) v(trim_done)
-tran 1u 3.2m
+tran 5u 3.2m
 
 let index = vector(length(time))
 let settle = 0

@@ -118,6 +118,8 @@ XM41 vss hoffb h1 vdd sg13_lv_pmos w=1u l=0.5u ng=1       ; dumped while hystere
 XM42 dn g2 h2 vss sg13_lv_nmos w=1u l=0.5u ng=1           ; out low: 0.5 nA more source at dec, trip moves to +0.5 nA
 XM43 vdd out h2 vss sg13_lv_nmos w=1u l=0.5u ng=1         ; dumped to vdd while out is high
 XM44 vdd hyst_off h2 vss sg13_lv_nmos w=1u l=0.5u ng=1    ; dumped while hysteresis is off
+XCg1 g1 vss cap_cmim w=4u l=4u                            ; 24 fF slows the steering edge, so the charge that XM39's gate
+XCg2 g2 vss cap_cmim w=4u l=4u                            ; overlap puts on the mirror diode arrives over nanoseconds, not a kick
 
 * WIRE LOADS
 XCw1 isum vss cparasitic c=5f

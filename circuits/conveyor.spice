@@ -88,6 +88,10 @@ XQO vlog hold_up vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1
 * Closes the diode loop at high frequency. 1.35 pF keeps 60 degrees in that loop
 * while the tie switch puts the tracker capacitor on vlog.
 XCC log_drain vlog cap_cmim w=30u l=30u
+* Start-up: after power-up at 200 nA the drain sits 1.8 V up while the hold loop slews vlog at
+* 0.2 V/ms; this follower lifts vlog until the log device takes the envelope. Thick oxide, off once
+* the hold loop runs (3 pA at ff, 70 C with 0.15 V of VGS).
+XMS vdd log_drain vlog vss sg13_hv_nmos w=0.3u l=2u ng=1   ; narrow and 2 um long for the least off current
 
 * WIRE LOADS
 XCw1 vdd vss cparasitic c=5f

@@ -1,12 +1,12 @@
 .subckt normalizer vdd vss i1 i2 isum vbp vbpc vbn
 
 * INPUT DIODES, WELL AT VDD
-XQ1 i1 i1 vdd vdd sg13_lv_pmos w=8u l=1u ng=1      ; W/L 8 keeps 200 nA near the top of weak inversion
-XQ2 i2 i2 vdd vdd sg13_lv_pmos w=8u l=1u ng=1      ; matched to Q1
+XQ1 i1 i1 vdd vdd sg13_lv_pmos w=4u l=1u ng=1      ; W/L 4: 200 nA in moderate inversion, traded for a narrower output pair
+XQ2 i2 i2 vdd vdd sg13_lv_pmos w=4u l=1u ng=1      ; matched to Q1
 
 * OUTPUT PAIR, WELL AT THE TAIL
-XQ3 isum i1 tail tail sg13_lv_pmos w=640u l=1u ng=32 ; S3/S1 = 80 leaves the tail 100 mV at 0.8 IB when slow and cold
-XQ4 nm4 i2 tail tail sg13_lv_pmos w=640u l=1u ng=32 ; matched to Q3, same L as Q1 so both pairs share one kappa
+XQ3 isum i1 tail tail sg13_lv_pmos w=360u l=1u ng=18 ; S3/S1 = 90 leaves the tail 100 mV at 0.8 IB when slow and cold; gate-drain tunnelling grows with W
+XQ4 nm4 i2 tail tail sg13_lv_pmos w=360u l=1u ng=18 ; matched to Q3, same L as Q1 so both pairs share one kappa
 
 * TAIL
 XQ5 tail vbp vdd vdd sg13_lv_pmos w=1u l=10u ng=1   ; one bias unit, uncascoded because the tail has no room

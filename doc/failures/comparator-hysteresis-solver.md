@@ -19,3 +19,7 @@ The hysteresis currents (0.5 nA each, from series stacks of bias units) were fir
 - The controls come from the rail-to-rail output through a NAND and a NOR, so exactly one current acts at a time.
 
 With these changes the hysteresis is 1.15 to 1.18 nA wide at every corner, measured with a 0.3 pF stand-in on isum and a ramp of 1.5 nA/ms, which adds about 0.08 nA. The transient still stops at tt and fast under reltol=1e-4 and Gear alone. It runs with abstol=1e-15 and chgtol=1e-17, which suit currents of tens of picoamps. Both options are now in the [spice] options of the slicer configuration, so every deck runs with them.
+
+## Later: the charge tolerance and the steering edges
+
+chgtol=1e-17 made every clock edge in the boundary buffers cost about 120 timepoints, which put the CI time far above its aim. With chgtol=1e-15 the runs are about twice as fast, but flatness runs at 200 nA stopped again with "timestep too small; trouble with node vdd" where the output switched. A 20 fF capacitor on g1 alone let the same deck run, while one on h1, h2, g2 or dec did not: the NAND's sub-nanosecond edge on the gate of the steering switch XM39 puts its overlap charge onto the nanoamp mirror diode at once. The steering gates g1 and g2 now carry 24 fF of MIM each, which spreads that charge over a few nanoseconds. The remaining failure of that kind came with the conveyor's input junction conducting after power-up (failure note "Conveyor: input node clamped above the supply after power-up at high envelope").
