@@ -28,6 +28,9 @@ Vbreak sense isum dc 0 ac 1
 
 .control
 save v(isum) v(sense)
+* With 0.5 nA of hold current the followers nearly float and Newton can fail; ngspice then
+* falls back to a transient operating point, which runs 3 ms here instead of its default 10 us.
+optran 1 1 1 1u 3m 0
 op
 let isum_mv = v(isum)*1000
 set isum_rest = "$&isum_mv"

@@ -8,7 +8,7 @@
 .include benches/digital.inc
 * clock from three cycles before the enable to after the search; a running clock is the
 * largest cost of the whole-slicer transient
-Vgate clk_gate 0 PWL(0 0 {12.75*tclk} 0 {12.75*tclk+100n} 1 {78.75*tclk} 1 {78.75*tclk+100n} 0)
+Vgate clk_gate 0 PWL(0 0 {12.75*tclk} 0 {12.75*tclk+100n} 1 {74.75*tclk} 1 {74.75*tclk+100n} 0)
 .include circuits/slicer.spice
 .include benches/pattern.inc
 

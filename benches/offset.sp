@@ -1,6 +1,6 @@
 * offset: thresholds with the inputs tied, before and after the trim
-.param lev=20n t_en=2.1m test_level={vdd} span=2.5n ramp=0.75m
-.param first_up=0.5m second_up=4.1m
+.param lev=20n t_en=1.45m test_level={vdd} span=2.5n ramp=0.5m
+.param first_up=0.3m second_up=2.7m
 .csparam span_now={span}
 .csparam ramp_time={ramp}
 .csparam ramp_starts={first_up}
@@ -9,10 +9,10 @@
 
 .include benches/powerup.inc
 .include benches/digital.inc
-* clock for the test_tie synchroniser and for the search; a running clock makes
-* the ramps about five times slower to simulate
-Vgate clk_gate 0 PWL(0 1 {4.75*tclk} 1 {4.75*tclk+100n} 0 {66.75*tclk} 0 {66.75*tclk+100n} 1
-+ {127.75*tclk} 1 {127.75*tclk+100n} 0)
+* clock for the test_tie synchroniser and for the search; a running clock is the
+* largest cost of the whole-slicer transient
+Vgate clk_gate 0 PWL(0 1 {3.75*tclk} 1 {3.75*tclk+100n} 0 {45.75*tclk} 0 {45.75*tclk+100n} 1
++ {82.75*tclk} 1 {82.75*tclk+100n} 0)
 .include benches/chain.inc
 .include circuits/trim_logic.spice
 Xlogic vdd 0 clk rst_n trim_en test_tie data d4 d3 d2 d1 d0 tie hyst_off trim_done trim_logic
@@ -31,7 +31,7 @@ Itest 0 isum PWL(0 {-span} {first_up} {-span} {first_up+ramp} {span} {first_up+2
 * XSPICE devices drop trtol to 1; the standard 7 keeps the analog step control
 set xtrtol=7
 save v(data) v(trim_done) v(ibias)
-tran 2u 5.6m
+tran 5u 3.7m
 
 let half = supply/2
 let slope = 2*span_now/ramp_time
@@ -51,6 +51,12 @@ end
 let up_before = -span_now + slope*(up_time - start)
 let down_before = span_now - slope*(down_time - turn)
 
+let done_level = -1
+meas tran done_level find v(trim_done) at=$&second_ramp
+if done_level < half
+  echo "offset: trim not done before the second sweep"
+  quit 1
+end
 let start = second_ramp
 let turn = start + ramp_time
 let stop = turn + ramp_time

@@ -4,8 +4,8 @@
 
 .include benches/powerup.inc
 .include benches/digital.inc
-* clock always running
-Vgate clk_gate 0 1
+* clock from just before the enable, and running through the averaging window
+Vgate clk_gate 0 PWL(0 0 {8.75*tclk} 0 {8.75*tclk+100n} 1)
 .include circuits/slicer.spice
 
 Ienv 0 ienv dc 200n

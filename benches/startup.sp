@@ -24,7 +24,7 @@ Xdone_load done_load trim_done vdd 0 sg13g2_buf_1
 * XSPICE devices drop trtol to 1; the standard 7 keeps the analog step control
 set xtrtol=7
 save v(ibias) v(xdut.vbpc) v(xdut.vbn) v(trim_done)
-tran 5u 3.2m
+tran 5u 3.05m
 
 let index = vector(length(time))
 let settle = 0

@@ -20,7 +20,7 @@ The plan was reviewed once before any circuit existed, by reviewers who had no p
    * - 2
      - Normalizer tail headroom. With S3/S1 of 12, a sum (I1 + I2) of 0.8 IB after a run of zeros at 20 nA leaves the tail 72 to 92 mV at slow and 0 C, and IB runs low on the zeros only.
      - serious
-     - S3/S1 is 80, taken from the slow-corner operating point with I1 = I2 = 0.4 IB rather than from the kappa of the model cards. The output pair has the same 1 um channel as the input diodes, so both pairs share one kappa. The tail is one long bias unit without a cascode.
+     - S3/S1 is 90, taken from the slow-corner operating point with I1 + I2 = 0.8 IB rather than from the kappa of the model cards. The output pair has the same 1 um channel as the input diodes, so both pairs share one kappa, and it is no wider than that ratio needs (360 um), because its gate-to-drain tunnelling at fast grows with W. The tail is one long bias unit without a cascode.
      - Project row tail_margin at slow (bench normalizer_op, at least 100 mV); row flatness at slow.
    * - 3
      - Bandwidth budgeted node by node. Two poles near 29 kHz already give 20 kHz, and the larger S3/S1 of finding 2 loads node A further.
@@ -35,7 +35,7 @@ The plan was reviewed once before any circuit existed, by reviewers who had no p
    * - 5
      - Moderate inversion understated. At an inversion coefficient of 0.1 the input diodes expand the loop by 0.56 dB more at 200 nA than at 20 nA, with signs that differ by corner.
      - moderate
-     - Flatness is taken as a signed sum at each corner. The input diodes are W/L 8, which bounds the tail's S3 through finding 2. The source loss at 20 nA works against the expansion at 200 nA.
+     - Flatness is taken as a signed sum at each corner. The input diodes are W/L 4: wider diodes would stay in weak inversion longer, but through finding 2 they would widen the output pair, whose gate tunnelling at fast costs more at 20 nA than moderate inversion costs at 200 nA. The source loss at 20 nA works against the expansion at 200 nA.
      - Rows flatness and flatness_600, every corner (benches flatness and flatness_wide).
    * - 6
      - Trim DAC switch leakage at 70 C. At 30 pA for each off switch the mid-scale step grows to 2.4 LSB, and the mismatch rows at typical would not see it.

@@ -68,9 +68,16 @@ module trim_sar (
             hyst_off <= 1'b0;
             trim_done <= 1'b0;
         end else if (start) begin
-            // A new edge restarts the search from mid-scale, the first trial.
-            state <= SETTLE;
-            count <= 5'(SETTLE_CYCLES - 1);
+            // A new edge restarts the search from mid-scale, the first trial. With test_tie
+            // high the tie has held the tracker since it was synchronised, so the search
+            // skips the settling wait and starts on the first trial.
+            if (test_high) begin
+                state <= TRIAL;
+                count <= 5'(BIT_CYCLES - 1);
+            end else begin
+                state <= SETTLE;
+                count <= 5'(SETTLE_CYCLES - 1);
+            end
             bit_index <= 3'd4;
             d <= '0;
             tie <= 1'b1;

@@ -23,3 +23,5 @@ With these changes the hysteresis is 1.15 to 1.18 nA wide at every corner, measu
 ## Later: the charge tolerance and the steering edges
 
 chgtol=1e-17 made every clock edge in the boundary buffers cost about 120 timepoints, which put the CI time far above its aim. With chgtol=1e-15 the runs are about twice as fast, but flatness runs at 200 nA stopped again with "timestep too small; trouble with node vdd" where the output switched. A 20 fF capacitor on g1 alone let the same deck run, while one on h1, h2, g2 or dec did not: the NAND's sub-nanosecond edge on the gate of the steering switch XM39 puts its overlap charge onto the nanoamp mirror diode at once. The steering gates g1 and g2 now carry 24 fF of MIM each, which spreads that charge over a few nanoseconds. The remaining failure of that kind came with the conveyor's input junction conducting after power-up (failure note "Conveyor: input node clamped above the supply after power-up at high envelope").
+
+Even with both fixes, chgtol=1e-15 still stopped two logic decks with "timestep too small; cause unrecorded": the power deck at tt during the trial of bit 0, and the decode deck at fast and 200 nA as the pattern began, both while the comparator's output stage switched. The configuration therefore uses chgtol=1e-16, under which those two decks, the flatness decks at 200 nA and a whole signoff run in a clean clone finished. A 24 fF capacitor on the comparator output, tried against the first of those stops, made the trim and the decoding fail and was dropped.
