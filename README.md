@@ -29,39 +29,38 @@ The conveyor holds the input node still and passes the envelope into a log devic
 | clk | in | 32 kHz trim clock |
 | rst_n | in | asynchronous reset, active low, code to mid-scale |
 | trim_en | in | a rising edge starts the offset search |
-| test_tie | in | high: inputs tied with hysteresis on, for offset measurement |
+| test_tie | in | high: inputs tied with hysteresis on, for offset measurement; the trim search then skips its 24-cycle settling wait |
 | data | out | sliced data, 1 when the envelope is above its mean |
 | trim_done | out | search finished, code held |
 
 ## Results
 
-All figures below come from the schematic (no block is drawn yet), simulated by `signoff run signoff/slicer.toml` in a clean clone on 2026-12-21 (that run stopped on an error before its end, see the notes below the table), with the kit's corner models: tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C) and fast (ff, 1.32 V, 70 C). None comes from an extracted layout or from the model, which do not exist yet. Rows that are missed or not yet built are listed in signoff/pending.
+All figures below come from the schematic (no block is drawn yet), from one `signoff run signoff/slicer.toml` that `.ci/run` made in a clean clone on 2026-12-22, with the kit's corner models: tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C) and fast (ff, 1.32 V, 70 C). None comes from an extracted layout or from the model, which do not exist yet. Rows that are missed or not yet built are listed in signoff/pending. (1) The power deck was shortened after that run; its figure, 0.624 uW in both, is from the whole run and from a single-bench run of the shortened deck (`signoff sim signoff/slicer.toml power --corner tt`).
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
 | decode_typical, bit errors at 20 and 200 nA | 0 | 0 and 0 | | | met |
 | decode_corners, bit errors at 20 and 200 nA | 0 | 0 and 0 | 0 and 0 | 0 and 0 | met |
-| flatness, 20 to 200 nA | 1.5 dB | 0.32 dB | 0.35 dB | 1.65 dB | missed at fast |
-| flatness_600 (stretch), 20 to 600 nA | 1.5 dB | 0.65 dB | 1.02 dB | 2.52 dB | printed |
-| bandwidth at 20 nA | 20 kHz min | | 54.3 kHz | | met |
-| offset_trimmed, mismatch samples | +/- 3% of IB | -1.65% to +0.20% (3) | | | met in all 20 samples (3) |
-| offset_untrimmed (stretch) | +/- 20% of IB | -11.24% to +2.29% (3) | | | printed |
-| trim_cycles | 64 | 56.0 (1) | (2) | 56.0 (1) | met at tt and fast |
-| bias_startup | 1.0 ms | 0.10 ms (1) | (2) | 0.11 ms (1) | met at tt and fast |
-| power at 200 nA | 0.8 uW | 0.58 uW | | | met |
+| flatness, 20 to 200 nA | 1.5 dB | 0.32 dB | 0.37 dB | 1.14 dB | met |
+| flatness_600 (stretch), 20 to 600 nA | 1.5 dB | 1.36 dB | 1.49 dB | 2.19 dB | printed, missed at fast |
+| bandwidth at 20 nA | 20 kHz min | | 62.4 kHz | | met |
+| offset_trimmed, 20 mismatch samples | +/- 3% of IB | -1.61% to +0.98% | | | met |
+| offset_untrimmed (stretch), 20 samples | +/- 20% of IB | -10.09% to +0.97% | | | printed |
+| trim_cycles | 64 | 56.0 | 56.0 | 56.0 | met |
+| bias_startup | 1.0 ms | 0.10 ms | 0.10 ms | 0.11 ms | met |
+| power at 200 nA | 0.8 uW | 0.62 uW (1) | | | met |
 | conveyor_stability at 4 and 200 nA | 45 deg min | 62.4, 76.2 | 62.5, 74.1 | 68.1, 83.8 | met |
 | tracker_stability | 45 deg min | 89.2 | 89.1 | 93.5 | met |
-| comparator_stability at 0.5 and 10 nA | 45 deg min | 70.7, 79.6 | 68.0, 78.9 | 82.9, 94.5 | met |
+| comparator_stability at 0.5 and 10 nA | 45 deg min | 78.4, 83.9 | 75.3, 83.3 | 87.4, 98.5 | met |
 | vlog_floor, log device drain at 4 nA (own row) | 150 mV min | 196 mV | 181 mV | 196 mV | met |
-| tail_margin at 0.8 IB (own row) | 100 mV min | | 100.2 mV | | met |
-| dac_step, largest step (own row) | 1.5 LSB | 1.10 | 1.08 | 1.15 | met |
+| tail_margin at 0.8 IB (own row) | 100 mV min | | 102.2 mV | | met |
+| dac_step, largest step (own row) | 1.5 LSB | 1.24 | 1.08 | 1.15 | met |
+| transfer_error (own stretch row), against IB (I1 - I2)/(I1 + I2) | 5% of IB | 11.7% | 14.0% | 16.4% | printed, missed |
 | model_agreement, model_pattern, logic and flow rows | | | | | not built, pending |
 
-The log device's gate (vlog) itself sits at 120 mV (tt), 179 mV (slow) and 45 mV (fast) at 4 nA, because the kit's lv NMOS threshold is that low when fast and hot. The design holds the device's drain instead, which is what keeps it saturated (doc/design_review.rst, finding 4). The normalized transfer against the ideal translinear equation, IB (I1 - I2)/(I1 + I2), is recorded by the transfer bench: the largest error is 6.0% of IB at tt, at 200 nA, where the input diodes enter moderate inversion (single-bench run `signoff sim signoff/slicer.toml transfer --corner tt`).
+The log device's gate (vlog) itself sits at 120 mV (tt), 179 mV (slow) and 45 mV (fast) at 4 nA, because the kit's lv NMOS threshold is that low when fast and hot; the design holds the device's drain instead, which is what keeps it saturated (design review, finding 4). The transfer bench sweeps I1 from a tenth to ten times I2 at 20, 63 and 200 nA with the trim DAC at mid-scale, so its error includes the untrimmed offset of the normalizer and the comparator. Its worst points lie outside the span of the pattern: 11.7% of IB at tt at 200 nA with I1/I2 = 6.2, 14.0% at slow, and 16.4% at fast at 20 nA with I1/I2 = 10. Within the pattern's span, I1/I2 from 0.45 to 2.2, the largest errors are 6.5% (tt), 7.6% (slow) and 13.1% (fast), read from the same run's transfer.csv files.
 
-Notes to the table: (1) the start-up runs finished after signoff itself had stopped on an error (some of its ngspice runs had been killed by hand), so these figures were read from the run logs and were not judged by signoff; (2) slow had not finished; (3) read from the 20 run logs in the same way.
-
-The whole-slicer decks power up from zero supply, because ngspice finds no DC operating point of the slicer with the comparator's hysteresis on (doc/failures/slicer-dc_operating_point.md). The decode and offset decks also stop the 32 kHz clock outside the trim search, because a running clock makes the whole-slicer transient about five times slower. The power bench keeps the clock running.
+How the benches run: the whole-slicer decks power up from zero supply, because ngspice finds no DC operating point of the slicer with the comparator's hysteresis on (pending item comparator_dc_convergence). The 32 kHz clock, the slowest thing to simulate, runs only where the logic acts: in decode from three cycles before the enable to just after the search, in start-up from three cycles before the enable, in power from three cycles before the enable through the averaging window, and in offset for the test_tie synchroniser and for the search. With test_tie high the search skips its 24-cycle settling wait, because the tie already holds the tracker, so the offset deck's search takes 33 cycles; decode, start-up and power run the normal 57-cycle sequence (56.0 cycles from the enable edge to trim_done). The trim logic runs as RTL in Icarus through ngspice's d_cosim, with kit sg13g2_buf_1 cells on transistors at every boundary pin. All decks use reltol=1e-4, Gear, abstol=1e-15 and chgtol=1e-16, which suit currents of tens of picoamps.
 
 ## Running it
 
@@ -70,7 +69,7 @@ The whole-slicer decks power up from zero supply, because ngspice finds no DC op
 
 The project needs the `signoff` command, which judges every figure against the locked limits in signoff/slicer.limits.toml. Only a run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which `make test` prints. It also needs ngspice with d_cosim, Icarus Verilog, Yosys with read_slang and the IHP SG13G2 PDK under PDK_ROOT. CI runs `.ci/run`, which installs pytest and calls `make test`.
 
-CI wall time is above the 30-minute aim. The first whole run on 8 cores was not completed (signoff stopped on a run log that had been removed by hand), and its runs were still going after 48 minutes, because each of the 20 mismatch samples of the offset bench takes about 10 CPU minutes of whole-slicer transient and signoff runs eight at a time. Every whole-slicer deck spends most of its time at the clock edges in the boundary buffers of the trim logic.
+CI wall time: CI_TIME on 8 cores, measured by `.ci/run` in a clean clone with an empty HOME on 2026-12-22 (CI_NOTE). The offset bench's 20 mismatch samples take about half of it, and every whole-slicer deck spends most of its time at the clock edges in the boundary buffers of the trim logic.
 
 ## Layout of the repository
 
