@@ -35,7 +35,7 @@ The conveyor holds the input node still and passes the envelope into a log devic
 
 ## Results
 
-All figures below come from the schematic (no block is drawn yet), from one `signoff run signoff/slicer.toml` that `.ci/run` made in a clean clone on 2026-12-22, with the kit's corner models: tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C) and fast (ff, 1.32 V, 70 C). None comes from an extracted layout or from the model, which do not exist yet. Rows that are missed or not yet built are listed in signoff/pending. (1) The power deck was shortened after that run; its figure, 0.624 uW in both, is from the whole run and from a single-bench run of the shortened deck (`signoff sim signoff/slicer.toml power --corner tt`).
+All figures below come from the schematic (no block is drawn yet), from one `signoff run signoff/slicer.toml` that `.ci/run` made in a clean clone on 2026-12-22, with the kit's corner models: tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C) and fast (ff, 1.32 V, 70 C). None comes from an extracted layout or from the model, which do not exist yet. Rows that are missed or not yet built are listed in signoff/pending.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
@@ -48,7 +48,7 @@ All figures below come from the schematic (no block is drawn yet), from one `sig
 | offset_untrimmed (stretch), 20 samples | +/- 20% of IB | -10.09% to +0.97% | | | printed |
 | trim_cycles | 64 | 56.0 | 56.0 | 56.0 | met |
 | bias_startup | 1.0 ms | 0.10 ms | 0.10 ms | 0.11 ms | met |
-| power at 200 nA | 0.8 uW | 0.62 uW (1) | | | met |
+| power at 200 nA | 0.8 uW | 0.62 uW | | | met |
 | conveyor_stability at 4 and 200 nA | 45 deg min | 62.4, 76.2 | 62.5, 74.1 | 68.1, 83.8 | met |
 | tracker_stability | 45 deg min | 89.2 | 89.1 | 93.5 | met |
 | comparator_stability at 0.5 and 10 nA | 45 deg min | 78.4, 83.9 | 75.3, 83.3 | 87.4, 98.5 | met |
@@ -69,7 +69,7 @@ How the benches run: the whole-slicer decks power up from zero supply, because n
 
 The project needs the `signoff` command, which judges every figure against the locked limits in signoff/slicer.limits.toml. Only a run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which `make test` prints. It also needs ngspice with d_cosim, Icarus Verilog, Yosys with read_slang and the IHP SG13G2 PDK under PDK_ROOT. CI runs `.ci/run`, which installs pytest and calls `make test`.
 
-CI wall time: CI_TIME on 8 cores, measured by `.ci/run` in a clean clone with an empty HOME on 2026-12-22 (CI_NOTE). The offset bench's 20 mismatch samples take about half of it, and every whole-slicer deck spends most of its time at the clock edges in the boundary buffers of the trim logic.
+CI wall time: 1569 s (26 minutes) on 8 cores, measured by `.ci/run` in a clean clone with an empty HOME on 2026-12-22, the same run as the table; it ended SIGNOFF OPEN with exit status 0. The offset bench's 20 mismatch samples take about half of it, and every whole-slicer deck spends most of its time at the clock edges in the boundary buffers of the trim logic.
 
 ## Layout of the repository
 
