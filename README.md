@@ -60,7 +60,7 @@ All figures below come from the schematic (no block is drawn yet), from one `sig
 
 The log device's gate (vlog) itself sits at 120 mV (tt), 179 mV (slow) and 45 mV (fast) at 4 nA, because the kit's lv NMOS threshold is that low when fast and hot; the design holds the device's drain instead, which is what keeps it saturated (design review, finding 4). The transfer bench sweeps I1 from a tenth to ten times I2 at 20, 63 and 200 nA with the trim DAC at mid-scale, so its error includes the untrimmed offset of the normalizer and the comparator. Its worst points lie outside the span of the pattern: 11.7% of IB at tt at 200 nA with I1/I2 = 6.2, 14.0% at slow, and 16.4% at fast at 20 nA with I1/I2 = 10. Within the pattern's span, I1/I2 from 0.45 to 2.2, the largest errors are 6.5% (tt), 7.6% (slow) and 13.1% (fast), read from the same run's transfer.csv files.
 
-How the benches run: the whole-slicer decks power up from zero supply, because ngspice finds no DC operating point of the slicer with the comparator's hysteresis on (pending item comparator_dc_convergence). The 32 kHz clock, the slowest thing to simulate, runs only where the logic acts: in decode from three cycles before the enable to just after the search, in start-up from three cycles before the enable, in power from three cycles before the enable through the averaging window, and in offset for the test_tie synchroniser and for the search. With test_tie high the search skips its 24-cycle settling wait, because the tie already holds the tracker, so the offset deck's search takes 33 cycles; decode, start-up and power run the normal 57-cycle sequence (56.0 cycles from the enable edge to trim_done). The trim logic runs as RTL in Icarus through ngspice's d_cosim, with kit sg13g2_buf_1 cells on transistors at every boundary pin. All decks use reltol=1e-4, Gear, abstol=1e-15 and chgtol=1e-16, which suit currents of tens of picoamps.
+How the benches run: the whole-slicer decks power up from zero supply, because ngspice finds no DC operating point of the slicer with the comparator's hysteresis on (pending item comparator_dc_convergence). The 32 kHz clock, the slowest thing to simulate, runs only where the logic acts: in decode from three cycles before the enable to just after the search, in start-up from three cycles before the enable, in power from one cycle before the enable through the averaging window, and in offset for the test_tie synchroniser and for the search. With test_tie high the search skips its 24-cycle settling wait, because the tie already holds the tracker, so the offset deck's search takes 33 cycles; decode, start-up and power run the normal 57-cycle sequence (56.0 cycles from the enable edge to trim_done). The trim logic runs as RTL in Icarus through ngspice's d_cosim, with kit sg13g2_buf_1 cells on transistors at every boundary pin. All decks use reltol=1e-4, Gear, abstol=1e-15 and chgtol=1e-16, which suit currents of tens of picoamps.
 
 ## Running it
 

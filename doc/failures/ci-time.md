@@ -14,5 +14,5 @@ The first whole CI run on 8 cores took 3267 s and ended in SIGNOFF FAIL: every r
 
 - The transfer figure is a stretch row (transfer_error, printed and gating nothing), so its bench runs at every corner.
 - chgtol=1e-16 in the configuration, with the comparator and conveyor fixes of their own failure notes; looser values stopped some decks with "timestep too small".
-- The clock runs from three cycles before the enable to just after the search in the decode, start-up and power decks (through the averaging window in power), and the offset deck sweeps in 0.5 ms instead of 0.75 ms.
+- The clock runs from three cycles before the enable to just after the search in the decode and start-up decks, and from one cycle before the enable through the averaging window in the power deck, and the offset deck sweeps in 0.5 ms instead of 0.75 ms.
 - With test_tie high the trim search skips its 24-cycle settling wait, because the tie has held the tracker since test_tie was synchronised. The normal search keeps the 57-cycle sequence of the plan.

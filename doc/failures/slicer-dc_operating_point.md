@@ -11,3 +11,6 @@ Not fully found. In a small deck (bias, normalizer, comparator and trim DAC) the
 ## Fix
 
 The decks that run the whole slicer in transient (decode, offset, startup, power, flatness) start from zero supply and power up, which is also what the chip does. The envelope sits at its mean from time zero, and the tie (the trim search in decode and offset, a bench pulse in flatness) charges the tracker to the present level before the pattern starts, so the pattern starts from the settled state at the mean envelope. The AC and DC decks (bandwidth, transfer, normalizer_op) hold hyst_off high, because the hysteresis acts inside the comparator after its input loop and does not enter those figures. The comparator itself is unchanged, and its DC convergence stays an open item.
+
+Later, with the hysteresis held off, the comparator loop bench at slow and 0.5 nA of hold current also failed Newton, gmin and source stepping, and ngspice's 10 us transient fallback returned isum at 685 mV against 620 mV at 10 nA. With only the hold current in the followers they nearly float. That bench now sets the fallback to 3 ms (optran), which gives isum 620 mV and 75.3 degrees; the convergence itself stays part of the same open item.
+
