@@ -2,9 +2,9 @@ BUILD := build
 IVERILOG := iverilog -g2012
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl synth sim test pytest signoff clean
+.PHONY: all rtl synth layout sim test pytest signoff crossings clean
 
-all: rtl synth
+all: rtl synth layout
 
 rtl: $(BUILD)/trim_sar.vvp
 
@@ -20,7 +20,19 @@ $(BUILD)/trim_sar.synth.v: rtl/trim_sar.sv
 	mkdir -p $(BUILD)
 	yosys -q -p "read_slang $<; synth -top trim_sar; check -assert; write_verilog -noattr $@"
 
-sim: rtl
+# drawn blocks, kit PCells placed by one KLayout script each
+LAYOUTS := conveyor normalizer
+KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
+
+layout: $(LAYOUTS:%=$(BUILD)/layout/%.gds)
+
+# the scripts read their block's schematic for devices and nets
+$(BUILD)/layout/%.gds: layout/%.py circuits/%.spice
+	mkdir -p $(BUILD)/layout
+	klayout -zz -r $< -rd output=$@
+
+sim: rtl layout
 	signoff sim signoff/slicer.toml decode --corner tt
 
 test: pytest signoff
@@ -28,13 +40,29 @@ test: pytest signoff
 pytest:
 	python3 -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || exit 1; \
 	done
 	@echo "== signoff/pending"
 	@cat signoff/pending
+
+# each block's shortest benches once at the crossings of the supply, temperature and passive
+# ranges, outside CI; the logs land in build/crossings
+CROSSINGS := slow ff_low ss_bcs ff_wcs
+CROSSING_BENCHES := crossings:conveyor_op crossings:hold_loop crossings:conveyor_loop \
+	crossings:conveyor_startup crossings:tracker_loop crossings:normalizer_op \
+	crossings:comparator_loop crossings:comparator_decision crossings:dac_steps \
+	crossings:startup conveyor:conveyor_copy normalizer:normalizer_point
+
+crossings: rtl layout
+	mkdir -p $(BUILD)/crossings
+	for corner in $(CROSSINGS); do for item in $(CROSSING_BENCHES); do echo $$corner $$item; done; done | \
+		xargs -P $$(nproc) -n 2 sh -c 'config=$${1%%:*}; bench=$${1#*:}; \
+			signoff sim signoff/crossings/$$config.toml $$bench --corner $$0 \
+			--out $(BUILD)/crossings/$$bench-$$0 > $(BUILD)/crossings/$$bench-$$0.log 2>&1; \
+			echo "$$bench $$0: exit $$?"'
 
 clean:
 	rm -rf $(BUILD)

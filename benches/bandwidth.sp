@@ -4,7 +4,7 @@
 .include benches/controls_idle.inc
 * Hysteresis off: ngspice finds no DC operating point with it on. It acts only inside the
 * comparator, after its input loop.
-Rhyst hyst_off vdd 1k
+Rhyst hyst_en 0 1k
 Rtie tie 0 1k
 
 Ienv 0 ienv dc 20n ac 1

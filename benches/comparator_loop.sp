@@ -3,7 +3,7 @@
 
 Xbias vdd 0 ibias vbpc vbn bias
 Xnormalizer vdd 0 i1 i2 isum ibias vbpc vbn normalizer
-Xcomparator vdd 0 isum sense out hyst_off ibias vbpc vbn comparator
+Xcomparator vdd 0 isum sense out hyst_en ibias vbpc vbn comparator
 Xtrim_dac vdd 0 isum d4 d3 d2 d1 d0 ibias vbpc vbn trim_dac
 Xout_load out_load out vdd 0 sg13g2_buf_1
 I1 i1 0 20n
@@ -15,8 +15,8 @@ I2 i2 0 20n
 Ihold 0 isum dc {ihold}
 
 * CONTROLS, HYSTERESIS OFF SO THE FOLLOWERS CARRY EXACTLY IHOLD
-Vhyst hyst_drive 0 {vdd}
-Rhyst hyst_drive hyst_off 1k
+Vhyst hyst_drive 0 0
+Rhyst hyst_drive hyst_en 1k
 Rd4 d4 0 1k
 Rd3 d3 0 1k
 Rd2 d2 0 1k

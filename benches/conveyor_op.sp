@@ -4,7 +4,7 @@
 * BLOCKS, NORMALIZER AS THE LOAD WITH ISUM HELD AT 0.5 V
 Xbias vdd 0 ibias vbpc vbn bias
 Vconveyor vdd vdd_conveyor 0
-Xconveyor vdd_conveyor 0 ienv ienv vlog vmean i1 i2 ibias vbpc vbn conveyor
+Xconveyor vdd_conveyor 0 ienv ienv log_drain log_drain vlog vmean i1 i2 ibias vbpc vbn conveyor
 Vtracker vdd vdd_tracker 0
 Xtracker vdd_tracker 0 vlog vmean vmean tie ibias vbpc vbn tracker
 Xnormalizer vdd 0 i1 i2 isum ibias vbpc vbn normalizer
@@ -19,7 +19,7 @@ Cenv ienv 0 1p
 .control
 op
 let vlog_mv = v(vlog)*1000
-let log_vds_mv = v(xconveyor.log_drain)*1000
+let log_vds_mv = v(log_drain)*1000
 let input_mv = v(ienv)*1000
 let vmean_mv = v(vmean)*1000
 let conveyor_supply_na = i(vconveyor)*1e9
@@ -35,7 +35,7 @@ alter Ienv dc = 200n
 op
 let input_200n_mv = v(ienv)*1000
 let vlog_200n_mv = v(vlog)*1000
-let log_vds_200n_mv = v(xconveyor.log_drain)*1000
+let log_vds_200n_mv = v(log_drain)*1000
 let gate_200n_mv = v(xconveyor.cascode_gate)*1000
 let conveyor_supply_200n_na = i(vconveyor)*1e9
 echo "input_200n_mv = $&input_200n_mv"

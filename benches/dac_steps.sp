@@ -3,7 +3,7 @@
 
 Xbias vdd 0 ibias vbpc vbn bias
 Xnormalizer vdd 0 i1 i2 isum ibias vbpc vbn normalizer
-Xcomparator vdd 0 isum isum out hyst_off ibias vbpc vbn comparator
+Xcomparator vdd 0 isum isum out hyst_en ibias vbpc vbn comparator
 Xtrim_dac vdd 0 dac_out d4 d3 d2 d1 d0 ibias vbpc vbn trim_dac
 Vdac dac_out isum 0
 Xout_load out_load out vdd 0 sg13g2_buf_1
@@ -11,8 +11,8 @@ I1 i1 0 20n
 I2 i2 0 20n
 
 * HYSTERESIS OFF, AS DURING THE SEARCH
-Vhyst hyst_drive 0 {vdd}
-Rhyst hyst_drive hyst_off 1k
+Vhyst hyst_drive 0 0
+Rhyst hyst_drive hyst_en 1k
 
 * CODE STAIRCASE, ONE CODE EVERY 100 US
 * c = {~d4, d3, d2, d1, d0} counts from 0 to 31, so d4 starts high.

@@ -1,14 +1,14 @@
-* decode: 0xF2C8 at 2 kb/s and 80% depth after power-up and the trim
-.param lev={ienv} t0=2.5m t_en=0.5m test_level=0
+* decode: 0xF2C8 at 2 kb/s and 80% depth, from the operating point at the mean envelope, after the trim
+.param lev={ienv} t0=2.1m t_en=0.15m test_level=0
 .csparam pattern_start={t0}
 .csparam bit_time={bit}
 .csparam supply={vdd}
 
-.include benches/powerup.inc
+.include benches/supply.inc
 .include benches/digital.inc
-* clock from three cycles before the enable to after the search; a running clock is the
-* largest cost of the whole-slicer transient
-Vgate clk_gate 0 PWL(0 0 {12.75*tclk} 0 {12.75*tclk+100n} 1 {74.75*tclk} 1 {74.75*tclk+100n} 0)
+* clock from just before the enable to after the search; a running clock is the largest cost
+* of the whole-slicer transient
+Vgate clk_gate 0 PWL(0 0 {3.75*tclk} 0 {3.75*tclk+100n} 1 {65.75*tclk} 1 {65.75*tclk+100n} 0)
 .include circuits/slicer.spice
 .include benches/pattern.inc
 
@@ -20,7 +20,7 @@ Xdone_load done_load trim_done vdd 0 sg13g2_buf_1
 * XSPICE devices drop trtol to 1; the standard 7 keeps the analog step control
 set xtrtol=7
 save v(data) v(trim_done)
-tran 5u 10.6m
+tran 5u 10.2m
 
 compose pattern values 1 1 1 1 0 0 1 0 1 1 0 0 1 0 0 0
 let errors = 0

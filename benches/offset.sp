@@ -1,81 +1,130 @@
-* offset: thresholds with the inputs tied, before and after the trim
-.param lev=20n t_en=1.45m test_level={vdd} span=2.5n ramp=0.5m
-.param first_up=0.3m second_up=2.7m
+* offset: thresholds with the inputs tied, before and after a successive search run by the deck
+.param lev=20n span=2.5n ramp=0.5m
+.param search_start=1.1m second_start=2.05m
 .csparam span_now={span}
 .csparam ramp_time={ramp}
-.csparam ramp_starts={first_up}
-.csparam second_ramp={second_up}
+.csparam search_time={search_start}
+.csparam second_time={second_start}
 .csparam supply={vdd}
 
-.include benches/powerup.inc
-.include benches/digital.inc
-* clock for the test_tie synchroniser and for the search; a running clock is the
-* largest cost of the whole-slicer transient
-Vgate clk_gate 0 PWL(0 1 {3.75*tclk} 1 {3.75*tclk+100n} 0 {45.75*tclk} 0 {45.75*tclk+100n} 1
-+ {82.75*tclk} 1 {82.75*tclk+100n} 0)
+.include benches/supply.inc
 .include benches/chain.inc
-.include circuits/trim_logic.spice
-Xlogic vdd 0 clk rst_n trim_en test_tie data d4 d3 d2 d1 d0 tie hyst_off trim_done trim_logic
-Xdone_load done_load trim_done vdd 0 sg13g2_buf_1
 
 Ienv 0 ienv dc {lev}
 Renv ienv 0 1G
 Cenv ienv 0 1p
 
-* test current into isum: up and down before the trim, zero during it, up and down after it
-Itest 0 isum PWL(0 {-span} {first_up} {-span} {first_up+ramp} {span} {first_up+2*ramp} {-span}
-+ {first_up+2*ramp+100u} 0 {second_up-100u} 0 {second_up} {-span} {second_up+ramp} {span}
-+ {second_up+2*ramp} {-span})
+* CONTROLS THROUGH 1 KOHM
+* The deck stands in for the trim logic, with its bit timing and decision rule, because the
+* logic's clock would cost about a minute a sample. The decode and startup decks trim through
+* the logic itself. The search alters the code sources while the transient is stopped, and
+* 10 nF at each code pin turns those steps into 10 us edges, slow enough for the solver
+* at the comparator edge that follows them; 1 us stalled it in some mismatch samples.
+Vd4 d4_drive 0 0
+Rd4 d4_drive d4 1k
+Cd4 d4 0 10n
+Vd3 d3_drive 0 0
+Rd3 d3_drive d3 1k
+Cd3 d3 0 10n
+Vd2 d2_drive 0 0
+Rd2 d2_drive d2 1k
+Cd2 d2 0 10n
+Vd1 d1_drive 0 0
+Rd1 d1_drive d1 1k
+Cd1 d1 0 10n
+Vd0 d0_drive 0 0
+Rd0 d0_drive d0 1k
+Cd0 d0 0 10n
+Vtie tie_drive 0 {vdd}
+Rtie tie_drive tie 1k
+* off at the operating point and during the search
+Vhyst hyst_drive 0 PWL(0 0 30u 0 30.1u {vdd} {search_start-40u} {vdd} {search_start-39.9u} 0
++ {second_start+10u} 0 {second_start+10.1u} {vdd})
+Rhyst hyst_drive hyst_en 1k
+
+* TEST CURRENT INTO ISUM
+* a sweep up from -span and back down before the search and after it, zero during the search
+Itest 0 isum PWL(0 {-span} 50u {-span} {50u+ramp} {span} {50u+2*ramp} {-span}
++ {search_start-30u} 0 {second_start-10u} 0 {second_start} {-span} {second_start+50u} {-span}
++ {second_start+50u+ramp} {span} {second_start+50u+2*ramp} {-span})
 
 .control
-* XSPICE devices drop trtol to 1; the standard 7 keeps the analog step control
-set xtrtol=7
-save v(data) v(trim_done) v(ibias)
-tran 5u 3.7m
-
 let half = supply/2
+let bit_time = 6*31.25u
+let code = vector(5)*0
+let bit = 4
+let stop_time = second_time + 50u + 2*ramp_time
+
+save v(data) v(ibias) v(d4) v(d3) v(d2) v(d1) v(d0)
+* SEARCH, MSB FIRST: ONE TRIAL EVERY SIX CLOCK CYCLES, AS THE LOGIC DOES
+* d4 is stored inverted, so its trial level is 0 and the others' is 1. Data high means too
+* much DAC current, which clears the trial.
+while bit >= 0
+  let keep = bit ne 4
+  let trial_start = search_time + (4 - bit)*bit_time
+  let decision = trial_start + bit_time
+  stop when time > $&trial_start
+  if bit = 4
+    tran 5u $&stop_time
+  else
+    resume
+  end
+  delete all
+  let level = keep*supply
+  set source = vd$&bit
+  alter $source dc = $&level
+
+  stop when time > $&decision
+  resume
+  delete all
+  let code[bit] = keep
+  if v(data)[length(v(data)) - 1] gt half
+    let code[bit] = 1 - keep
+  end
+  let level = code[bit]*supply
+  alter $source dc = $&level
+  let bit = bit - 1
+end
+resume
+
+* THRESHOLDS OF BOTH SWEEPS
+let ib = 10n + v(ibias)[length(v(ibias)) - 1]/1G
 let slope = 2*span_now/ramp_time
-let ib = 10n + v(ibias)[length(v(ibias))-1]/1G
+let thresholds = vector(4)
+let sweep = 0
+while sweep < 2
+  let start = 50u + sweep*(second_time + 50u - 50u)
+  let turn = start + ramp_time
+  let stop = turn + ramp_time
+  let up_time = -1
+  let down_time = -1
+  meas tran up_time when v(data)=$&half rise=1 from=$&start to=$&turn
+  meas tran down_time when v(data)=$&half fall=1 from=$&turn to=$&stop
+  if up_time < 0 or down_time < 0
+    echo "offset: no switching in sweep $&sweep"
+    quit 1
+  end
+  let thresholds[2*sweep] = -span_now + slope*(up_time - start)
+  let thresholds[2*sweep + 1] = span_now - slope*(down_time - turn)
+  let sweep = sweep + 1
+end
 
-let start = ramp_starts
-let turn = start + ramp_time
-let stop = turn + ramp_time
-let up_time = -1
-let down_time = -1
-meas tran up_time when v(data)=$&half rise=1 from=$&start to=$&turn
-meas tran down_time when v(data)=$&half fall=1 from=$&turn to=$&stop
-if up_time < 0 or down_time < 0
-  echo "offset: no switching before the trim"
+let before_pct = -100*(thresholds[0] + thresholds[1])/2/ib
+let after_pct = -100*(thresholds[2] + thresholds[3])/2/ib
+let hysteresis_pct = 100*(thresholds[2] - thresholds[3])/2/ib
+let trim_code = 16*(1 - code[4]) + 8*code[3] + 4*code[2] + 2*code[1] + code[0]
+
+* the code that reached the DAC must be the one the search chose
+let last = length(time) - 1
+let applied = 16*(v(d4)[last] lt half) + 8*(v(d3)[last] gt half) + 4*(v(d2)[last] gt half)
+let applied = applied + 2*(v(d1)[last] gt half) + (v(d0)[last] gt half)
+if applied ne trim_code
+  echo "offset: the DAC holds code $&applied, the search chose $&trim_code"
   quit 1
 end
-let up_before = -span_now + slope*(up_time - start)
-let down_before = span_now - slope*(down_time - turn)
-
-let done_level = -1
-meas tran done_level find v(trim_done) at=$&second_ramp
-if done_level < half
-  echo "offset: trim not done before the second sweep"
-  quit 1
-end
-let start = second_ramp
-let turn = start + ramp_time
-let stop = turn + ramp_time
-let up_time = -1
-let down_time = -1
-meas tran up_time when v(data)=$&half rise=1 from=$&start to=$&turn
-meas tran down_time when v(data)=$&half fall=1 from=$&turn to=$&stop
-if up_time < 0 or down_time < 0
-  echo "offset: no switching after the trim"
-  quit 1
-end
-let up_after = -span_now + slope*(up_time - start)
-let down_after = span_now - slope*(down_time - turn)
-
-let before_pct = -100*(up_before + down_before)/2/ib
-let after_pct = -100*(up_after + down_after)/2/ib
-let hysteresis_pct = 100*(up_after - down_after)/2/ib
 echo "before_pct = $&before_pct"
 echo "after_pct = $&after_pct"
 echo "hysteresis_pct = $&hysteresis_pct"
+echo "trim_code = $&trim_code"
 .endc
 .end

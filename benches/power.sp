@@ -1,8 +1,8 @@
-* power: supply power with a 200 nA envelope, averaged over 0.5 ms (16 clock cycles) after the trim
+* power: supply power with a 200 nA envelope from the operating point, averaged over 0.5 ms (16 clock cycles) after the trim
 .param t_en=0.15m test_level=0
 .csparam supply={vdd}
 
-.include benches/powerup.inc
+.include benches/supply.inc
 .include benches/digital.inc
 * clock from just before the enable, and running through the averaging window
 Vgate clk_gate 0 PWL(0 0 {3.75*tclk} 0 {3.75*tclk+100n} 1)

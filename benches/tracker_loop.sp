@@ -3,7 +3,7 @@
 
 * BLOCKS, NORMALIZER AS THE LOAD WITH ISUM HELD AT 0.5 V
 Xbias vdd 0 ibias vbpc vbn bias
-Xconveyor vdd 0 ienv ienv vlog vmean i1 i2 ibias vbpc vbn conveyor
+Xconveyor vdd 0 ienv ienv log_drain log_drain vlog vmean i1 i2 ibias vbpc vbn conveyor
 Xtracker vdd 0 vlog vmean fb tie ibias vbpc vbn tracker
 Xnormalizer vdd 0 i1 i2 isum ibias vbpc vbn normalizer
 Vsum isum 0 0.5

@@ -4,7 +4,7 @@
 Xbias vdd 0 ibias vbpc vbn bias
 Xnormalizer vdd 0 i1 i2 isum_out ibias vbpc vbn normalizer
 Vsum isum_out isum 0
-Xcomparator vdd 0 isum isum out hyst_off ibias vbpc vbn comparator
+Xcomparator vdd 0 isum isum out hyst_en ibias vbpc vbn comparator
 Xtrim_dac vdd 0 isum d4 d3 d2 d1 d0 ibias vbpc vbn trim_dac
 Xout_load out_load out vdd 0 sg13g2_buf_1
 I1 i1 0 20n
@@ -13,7 +13,7 @@ I2 i2 0 20n
 .include benches/controls_idle.inc
 * Hysteresis off: ngspice finds no DC operating point with it on. It acts only inside the
 * comparator, after its input loop.
-Rhyst hyst_off vdd 1k
+Rhyst hyst_en 0 1k
 
 .control
 echo "level,i1,i2,isum,ib" > transfer.csv

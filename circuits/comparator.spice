@@ -1,4 +1,4 @@
-.subckt comparator vdd vss isum sense out hyst_off vbp vbpc vbn
+.subckt comparator vdd vss isum sense out hyst_en vbp vbpc vbn
 
 * FIRST STAGE
 XM1 vgn sense src vss sg13_lv_nmos w=0.5u l=10u ng=1     ; gain device, narrow so isum rests one VGS above src
@@ -22,15 +22,18 @@ XM9 dp vgp isum isum sg13_lv_pmos w=4u l=1u ng=1          ; sinks current from i
 
 * OUTPUT MIRRORS
 XM10 dn dn vdd vdd sg13_lv_pmos w=4u l=1u ng=1           ; wide and short to leave the NMOS follower 0.15 V at slow
-XM11 dc dn vdd vdd sg13_lv_pmos w=4u l=1u ng=1
-XM12 dec vbpc dc vdd sg13_lv_pmos w=2u l=2u ng=1         ; cascode, a 0.065 nA imbalance must swing dec by volts
-XM13 vss vbpc dec vdd sg13_lv_pmos w=2u l=1u ng=1        ; clamp keeps XM12 saturated, otherwise dc must discharge too
 XM14A dp dp m1 vss sg13_lv_nmos w=0.5u l=10u ng=1    ; four in series hold VGS near 4 UT when fast and hot
 XM14B m1 dp m2 vss sg13_lv_nmos w=0.5u l=10u ng=1
 XM14C m2 dp m3 vss sg13_lv_nmos w=0.5u l=10u ng=1
 XM14D m3 dp vss vss sg13_lv_nmos w=0.5u l=10u ng=1
-XM15 dec vbn m5 vss sg13_lv_nmos w=2u l=2u ng=1           ; cascode on vbn, the lowest bias that keeps the stack below saturated
-XM16A m5 dp m6 vss sg13_lv_nmos w=0.5u l=10u ng=1   ; matched to XM14
+
+* DECISION BRANCH
+* XM12 is the only cascode in the branch. The NMOS copy then sets the resistance at dec, 2 to
+* 3 GOhm, so half an LSB moves dec by 0.1 to 0.2 V and the starved inverters supply the gain.
+XM11 dc dn vdd vdd sg13_lv_pmos w=4u l=1u ng=1           ; copy of the NMOS follower current
+XM12 dec vbpc dc vdd sg13_lv_pmos w=2u l=2u ng=1         ; cascode, keeps the PMOS side well above the NMOS copy's resistance
+XM13 vss vbpc dec vdd sg13_lv_pmos w=2u l=1u ng=1        ; clamp keeps XM12 saturated, otherwise dc must discharge too
+XM16A dec dp m6 vss sg13_lv_nmos w=0.5u l=10u ng=1   ; matched to XM14, drain on dec with no cascode
 XM16B m6 dp m7 vss sg13_lv_nmos w=0.5u l=10u ng=1
 XM16C m7 dp m8 vss sg13_lv_nmos w=0.5u l=10u ng=1
 XM16D m8 dp vss vss sg13_lv_nmos w=0.5u l=10u ng=1
@@ -38,7 +41,7 @@ XM16D m8 dp vss vss sg13_lv_nmos w=0.5u l=10u ng=1
 * STARVED INVERTERS
 XM17 a1 vbp vdd vdd sg13_lv_pmos w=1u l=10u ng=1          ; 10 nA limit while dec crosses slowly
 XM18 n1 dec a1 vdd sg13_lv_pmos w=0.15u l=0.5u ng=1       ; small gates keep dec near 6 fF
-XM19 n1 dec a3 vss sg13_lv_nmos w=0.15u l=4u ng=1         ; long to lift the trip point above the dec floor when fast
+XM19 n1 dec a3 vss sg13_lv_nmos w=0.15u l=4u ng=1         ; long to hold the trip point above the NMOS copy's 4 UT when fast
 XM20 a3 vbn vss vss sg13_lv_nmos w=0.5u l=10u ng=1
 XM21 b1 vbp vdd vdd sg13_lv_pmos w=1u l=10u ng=1
 XM22 n2 n1 b1 vdd sg13_lv_pmos w=0.5u l=0.5u ng=1
@@ -98,26 +101,26 @@ XM28_23 q22 vbn q23 vss sg13_lv_nmos w=0.5u l=10u ng=1
 XM28_24 q23 vbn vss vss sg13_lv_nmos w=0.5u l=10u ng=1
 
 * HYSTERESIS CONTROL
-XM29 hoffb hyst_off vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1
-XM30 hoffb hyst_off vss vss sg13_lv_nmos w=0.15u l=1u ng=1
-XM31 g1 out vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1        ; g1 = NAND(out, hoffb)
-XM32 g1 hoffb vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1
+XM29 hoff hyst_en vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1
+XM30 hoff hyst_en vss vss sg13_lv_nmos w=0.15u l=1u ng=1
+XM31 g1 out vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1        ; g1 = NAND(out, hyst_en)
+XM32 g1 hyst_en vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1
 XM33 g1 out g3 vss sg13_lv_nmos w=0.15u l=1u ng=1
-XM34 g3 hoffb vss vss sg13_lv_nmos w=0.15u l=1u ng=1
-XM35 g2 out g5 vdd sg13_lv_pmos w=0.3u l=0.5u ng=1         ; g2 = NOR(out, hyst_off)
-XM36 g5 hyst_off vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1
+XM34 g3 hyst_en vss vss sg13_lv_nmos w=0.15u l=1u ng=1
+XM35 g2 out g5 vdd sg13_lv_pmos w=0.3u l=0.5u ng=1         ; g2 = NOR(out, hoff)
+XM36 g5 hoff vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1
 XM37 g2 out vss vss sg13_lv_nmos w=0.15u l=1u ng=1
-XM38 g2 hyst_off vss vss sg13_lv_nmos w=0.15u l=1u ng=1
+XM38 g2 hoff vss vss sg13_lv_nmos w=0.15u l=1u ng=1
 
 * HYSTERESIS STEERING
 * Both currents act on the mirror diodes, never on isum or dec. A switched current on either node
 * closes a second positive loop around a high-impedance node and stalled the transient solver.
 XM39 dp g1 h1 vdd sg13_lv_pmos w=1u l=0.5u ng=1           ; out high: 0.5 nA more sink at dec, trip moves to -0.5 nA
 XM40 vss out h1 vdd sg13_lv_pmos w=1u l=0.5u ng=1         ; dumped while out is low
-XM41 vss hoffb h1 vdd sg13_lv_pmos w=1u l=0.5u ng=1       ; dumped while hysteresis is off
+XM41 vss hyst_en h1 vdd sg13_lv_pmos w=1u l=0.5u ng=1       ; dumped while hysteresis is off
 XM42 dn g2 h2 vss sg13_lv_nmos w=1u l=0.5u ng=1           ; out low: 0.5 nA more source at dec, trip moves to +0.5 nA
 XM43 vdd out h2 vss sg13_lv_nmos w=1u l=0.5u ng=1         ; dumped to vdd while out is high
-XM44 vdd hyst_off h2 vss sg13_lv_nmos w=1u l=0.5u ng=1    ; dumped while hysteresis is off
+XM44 vdd hoff h2 vss sg13_lv_nmos w=1u l=0.5u ng=1    ; dumped while hysteresis is off
 XCg1 g1 vss cap_cmim w=4u l=4u                            ; 24 fF slows the steering edge, so the charge that XM39's gate
 XCg2 g2 vss cap_cmim w=4u l=4u                            ; overlap puts on the mirror diode arrives over nanoseconds, not a kick
 
@@ -125,7 +128,7 @@ XCg2 g2 vss cap_cmim w=4u l=4u                            ; overlap puts on the 
 XCw1 isum vss cparasitic c=5f
 XCw2 sense vss cparasitic c=5f
 XCw3 out vss cparasitic c=5f
-XCw4 hyst_off vss cparasitic c=5f
+XCw4 hyst_en vss cparasitic c=5f
 XCw5 vgn vss cparasitic c=2f
 XCw6 src vss cparasitic c=2f
 XCw7 vs vss cparasitic c=2f
@@ -142,7 +145,6 @@ XCw17 dec vss cparasitic c=2f
 XCw18 m1 vss cparasitic c=2f
 XCw19 m2 vss cparasitic c=2f
 XCw20 m3 vss cparasitic c=2f
-XCw21 m5 vss cparasitic c=2f
 XCw22 m6 vss cparasitic c=2f
 XCw23 m7 vss cparasitic c=2f
 XCw24 m8 vss cparasitic c=2f
@@ -196,7 +198,7 @@ XCw71 q20 vss cparasitic c=2f
 XCw72 q21 vss cparasitic c=2f
 XCw73 q22 vss cparasitic c=2f
 XCw74 q23 vss cparasitic c=2f
-XCw75 hoffb vss cparasitic c=2f
+XCw75 hoff vss cparasitic c=2f
 XCw76 g1 vss cparasitic c=2f
 XCw77 g3 vss cparasitic c=2f
 XCw78 g2 vss cparasitic c=2f

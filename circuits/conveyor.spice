@@ -1,7 +1,7 @@
-.subckt conveyor vdd vss ienv xsense vlog vmean i1 i2 vbp vbpc vbn
+.subckt conveyor vdd vss ienv xsense drain drain_sense vlog vmean i1 i2 vbp vbpc vbn
 
 * LOG DEVICE, I1 COPY AND I2 TRANSISTOR
-XML1 log_drain vlog log_mid1 vss sg13_lv_nmos w=2u l=10u ng=1  ; W/L 0.1 keeps 4 nA above VGS = 0 when fast and hot
+XML1 drain vlog log_mid1 vss sg13_lv_nmos w=2u l=10u ng=1  ; W/L 0.1 keeps 4 nA above VGS = 0 when fast and hot
 XML2 log_mid1 vlog vss vss sg13_lv_nmos w=2u l=10u ng=1        ; two in series for L = 20 um
 XMA1 i1 vlog copy_mid1 vss sg13_lv_nmos w=2u l=10u ng=1        ; same size as the log device
 XMA2 copy_mid1 vlog vss vss sg13_lv_nmos w=2u l=10u ng=1
@@ -9,7 +9,7 @@ XMB1 i2 vmean mean_mid1 vss sg13_lv_nmos w=2u l=10u ng=1       ; same size as th
 XMB2 mean_mid1 vmean vss vss sg13_lv_nmos w=2u l=10u ng=1
 
 * INPUT CASCODE
-XMC log_drain cascode_gate ienv vdd sg13_lv_pmos w=20u l=1u ng=1 ; well at vdd, so the input sees I/UT and no well leakage
+XMC drain cascode_gate ienv vdd sg13_lv_pmos w=20u l=1u ng=1 ; well at vdd, so the input sees I/UT and no well leakage
 
 * REGULATING AMPLIFIER
 XPT1 reg_tail1 vbp vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1      ; five bias units in series give about 1.2 nA
@@ -44,7 +44,7 @@ XPD5 ref_diode5 vss ref_diode4 input_ref sg13_lv_pmos w=0.5u l=10u ng=1
 XPD6 vss vss ref_diode5 input_ref sg13_lv_pmos w=0.5u l=10u ng=1
 
 * DRAIN HOLD AMPLIFIER
-* Holds log_drain near 0.2 V (about 6.7 nUT) by driving vlog, so the log device stays
+* Holds drain near 0.2 V (about 6.7 nUT) by driving vlog, so the log device stays
 * saturated at 4 nA when fast and hot, where its gate sits near 45 mV.
 XQT1 hold_tail1 vbp vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1     ; ten bias units in series give about 0.6 nA
 XQT2 hold_tail2 vbp hold_tail1 vdd sg13_lv_pmos w=0.5u l=10u ng=1
@@ -56,7 +56,7 @@ XQT7 hold_tail7 vbp hold_tail6 vdd sg13_lv_pmos w=0.5u l=10u ng=1
 XQT8 hold_tail8 vbp hold_tail7 vdd sg13_lv_pmos w=0.5u l=10u ng=1
 XQT9 hold_tail9 vbp hold_tail8 vdd sg13_lv_pmos w=0.5u l=10u ng=1
 XQT10 hold_tail vbp hold_tail9 vdd sg13_lv_pmos w=0.5u l=10u ng=1
-XQA hold_a log_drain hold_tail hold_tail sg13_lv_pmos w=5u l=1u ng=1 ; 800 times the side whose gate is at vss
+XQA hold_a drain_sense hold_tail hold_tail sg13_lv_pmos w=5u l=1u ng=1 ; 800 times the side whose gate is at vss
 XQB1 hold_ref1 vss hold_tail hold_tail sg13_lv_pmos w=0.5u l=10u ng=1
 XQB2 hold_ref2 vss hold_ref1 hold_tail sg13_lv_pmos w=0.5u l=10u ng=1
 XQB3 hold_ref3 vss hold_ref2 hold_tail sg13_lv_pmos w=0.5u l=10u ng=1
@@ -87,81 +87,9 @@ XQO vlog hold_up vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1
 * DIODE LOOP CAPACITOR
 * Closes the diode loop at high frequency. 1.35 pF keeps 60 degrees in that loop
 * while the tie switch puts the tracker capacitor on vlog.
-XCC log_drain vlog cap_cmim w=30u l=30u
+XCC drain vlog cap_cmim w=30u l=30u
 * Start-up: after power-up at 200 nA the drain sits 1.8 V up while the hold loop slews vlog at
 * 0.2 V/ms; this follower lifts vlog until the log device takes the envelope. Thick oxide, off once
 * the hold loop runs (3 pA at ff, 70 C with 0.15 V of VGS).
-XMS vdd log_drain vlog vss sg13_hv_nmos w=0.3u l=2u ng=1   ; narrow and 2 um long for the least off current
-
-* WIRE LOADS
-XCw1 vdd vss cparasitic c=5f
-XCw2 ienv vss cparasitic c=5f
-XCw3 xsense vss cparasitic c=5f
-XCw4 vlog vss cparasitic c=5f
-XCw5 vmean vss cparasitic c=5f
-XCw6 i1 vss cparasitic c=5f
-XCw7 i2 vss cparasitic c=5f
-XCw8 vbp vss cparasitic c=5f
-XCw9 vbpc vss cparasitic c=5f
-XCw10 vbn vss cparasitic c=5f
-XCw11 log_drain vss cparasitic c=2f
-XCw12 cascode_gate vss cparasitic c=2f
-XCw13 log_mid1 vss cparasitic c=2f
-XCw14 copy_mid1 vss cparasitic c=2f
-XCw15 mean_mid1 vss cparasitic c=2f
-XCw16 reg_tail1 vss cparasitic c=2f
-XCw17 reg_tail2 vss cparasitic c=2f
-XCw18 reg_tail3 vss cparasitic c=2f
-XCw19 reg_tail4 vss cparasitic c=2f
-XCw20 reg_tail vss cparasitic c=2f
-XCw21 reg_ref1 vss cparasitic c=2f
-XCw22 reg_ref2 vss cparasitic c=2f
-XCw23 reg_ref3 vss cparasitic c=2f
-XCw24 reg_ref4 vss cparasitic c=2f
-XCw25 reg_ref5 vss cparasitic c=2f
-XCw26 reg_ref6 vss cparasitic c=2f
-XCw27 reg_ref7 vss cparasitic c=2f
-XCw28 reg_mirror vss cparasitic c=2f
-XCw29 reg_diode1 vss cparasitic c=2f
-XCw30 reg_out1 vss cparasitic c=2f
-XCw31 ref_source1 vss cparasitic c=2f
-XCw32 ref_source2 vss cparasitic c=2f
-XCw33 input_ref vss cparasitic c=2f
-XCw34 ref_diode1 vss cparasitic c=2f
-XCw35 ref_diode2 vss cparasitic c=2f
-XCw36 ref_diode3 vss cparasitic c=2f
-XCw37 ref_diode4 vss cparasitic c=2f
-XCw38 ref_diode5 vss cparasitic c=2f
-XCw39 hold_tail1 vss cparasitic c=2f
-XCw40 hold_tail2 vss cparasitic c=2f
-XCw41 hold_tail3 vss cparasitic c=2f
-XCw42 hold_tail4 vss cparasitic c=2f
-XCw43 hold_tail5 vss cparasitic c=2f
-XCw44 hold_tail6 vss cparasitic c=2f
-XCw45 hold_tail7 vss cparasitic c=2f
-XCw46 hold_tail8 vss cparasitic c=2f
-XCw47 hold_tail9 vss cparasitic c=2f
-XCw48 hold_tail vss cparasitic c=2f
-XCw49 hold_ref1 vss cparasitic c=2f
-XCw50 hold_ref2 vss cparasitic c=2f
-XCw51 hold_ref3 vss cparasitic c=2f
-XCw52 hold_ref4 vss cparasitic c=2f
-XCw53 hold_ref5 vss cparasitic c=2f
-XCw54 hold_ref6 vss cparasitic c=2f
-XCw55 hold_ref7 vss cparasitic c=2f
-XCw56 hold_a vss cparasitic c=2f
-XCw57 hold_b vss cparasitic c=2f
-XCw58 hold_up vss cparasitic c=2f
-XCw59 hold_a1 vss cparasitic c=2f
-XCw60 hold_a2 vss cparasitic c=2f
-XCw61 hold_a3 vss cparasitic c=2f
-XCw62 hold_down1 vss cparasitic c=2f
-XCw63 hold_down2 vss cparasitic c=2f
-XCw64 hold_down3 vss cparasitic c=2f
-XCw65 hold_b1 vss cparasitic c=2f
-XCw66 hold_b2 vss cparasitic c=2f
-XCw67 hold_b3 vss cparasitic c=2f
-XCw68 hold_mirror1 vss cparasitic c=2f
-XCw69 hold_mirror2 vss cparasitic c=2f
-XCw70 hold_mirror3 vss cparasitic c=2f
+XMS vdd drain vlog vss sg13_hv_nmos w=0.3u l=2u ng=1   ; narrow and 2 um long for the least off current
 .ends conveyor

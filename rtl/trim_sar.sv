@@ -10,7 +10,7 @@ module trim_sar (
     input  logic       data,
     output logic [4:0] d,          // offset binary with d[4] inverted
     output logic       tie,
-    output logic       hyst_off,
+    output logic       hyst_en,
     output logic       trim_done
 );
 
@@ -65,7 +65,7 @@ module trim_sar (
             bit_index <= '0;
             d <= '0;
             tie <= 1'b0;
-            hyst_off <= 1'b0;
+            hyst_en <= 1'b0;
             trim_done <= 1'b0;
         end else if (start) begin
             // A new edge restarts the search from mid-scale, the first trial. With test_tie
@@ -81,7 +81,7 @@ module trim_sar (
             bit_index <= 3'd4;
             d <= '0;
             tie <= 1'b1;
-            hyst_off <= 1'b1;
+            hyst_en <= 1'b0;
             trim_done <= 1'b0;
         end else begin
             case (state)
@@ -101,7 +101,7 @@ module trim_sar (
                         if (bit_index == 0) begin
                             state <= IDLE;
                             tie <= test_high;
-                            hyst_off <= 1'b0;
+                            hyst_en <= 1'b1;
                             trim_done <= 1'b1;
                         end else begin
                             bit_index <= bit_index - 1'b1;
@@ -115,7 +115,7 @@ module trim_sar (
 
                 default: begin
                     tie <= test_high;
-                    hyst_off <= 1'b0;
+                    hyst_en <= 1'b1;
                 end
             endcase
         end

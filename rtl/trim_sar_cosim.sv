@@ -4,7 +4,7 @@
 
 module trim_sar_cosim (
     input  wire  [4:0] pins,       // clk rst_n trim_en test_tie data
-    output logic [7:0] controls    // d[4:0] tie hyst_off trim_done
+    output logic [7:0] controls    // d[4:0] tie hyst_en trim_done
 );
 
     // d_cosim maps the first node of a bracket list to the top bit.
@@ -16,7 +16,7 @@ module trim_sar_cosim (
         .data     (pins[0]),
         .d        (controls[7:3]),
         .tie      (controls[2]),
-        .hyst_off (controls[1]),
+        .hyst_en (controls[1]),
         .trim_done(controls[0])
     );
 

@@ -19,3 +19,7 @@ The comparator mirrors its two follower currents onto one node (dec) and lets th
 - Smaller gates on the first starved inverter keep dec near 6 fF.
 
 With the normalizer and the DAC on isum and hysteresis off, half an LSB beyond the threshold after 2 nA of the opposite sign now decides in 46 us (slow), 81 us (tt) and 71 us (fast).
+
+## Later: one cascode
+
+The NMOS cascode broke the specification's rule of one cascode a branch, and it left the NMOS copy under it at about 0.10 V at slow, 6 mV over 4 UT. It was removed, and XM12 stays the only cascode. The NMOS copy alone now sets the resistance at dec (2 to 3 GOhm), so half an LSB moves dec by 0.1 to 0.2 V, which the starved inverters resolve. Decisions got faster, because dec no longer has to pull the cascode's source node along: 1.8 cycles (slow), 2.3 (tt) and 1.8 (fast) of the 32 kHz clock in the comparator_decision bench, against 2.2, 2.8 and 2.6 for the two-cascode branch in the same bench.

@@ -17,3 +17,7 @@ At ff and 70 C an lv NMOS carries nanoamps with no gate voltage, so the NMOS-lim
 - The NMOS switch of the first inverter is w=0.15u l=4u, which lifts its trip point to about 0.2 V at fast and 0.53 V at slow, and adds only 0.6 um2 to dec.
 
 The trip point still sits only about 0.05 V above the floor at fast, so the offset at fast (+0.3 nA alone, against +0.1 nA at tt) carries a share of this.
+
+## Later: no floor
+
+With the NMOS cascode removed (failure note "Comparator decision node without gain", last section) dec falls to the rail, so the floor is gone. XM19 keeps its length, which now holds the inverter's trip at about 0.19 V when fast, 70 mV above the 4 UT that the NMOS copy needs there.
