@@ -27,6 +27,10 @@ Rtest isum 0 1G
 Bthermal thermal 0 V = 8.617333e-5*(temper + 273.15)
 
 .control
+* Where Newton, gmin and source stepping fail (slow), the transient operating point runs 3 ms
+* instead of ngspice's 10 us, which leaves the input nodes unsettled.
+optran 1 1 1 1u 3m 0
+
 * TRIP CURRENT
 * ngspice's DC sweep does not converge through the trip, and its transient fallback lands off
 * the curve there. The trip is the midpoint of the crossings on a slow ramp up and back down,

@@ -49,6 +49,9 @@ Itest 0 isum PWL(0 {-span} 50u {-span} {50u+ramp} {span} {50u+2*ramp} {-span}
 + {second_start+50u+ramp} {span} {second_start+50u+2*ramp} {-span})
 
 .control
+* Newton, gmin and source stepping fail in some mismatch samples; ngspice's 10 us transient
+* operating point would leave the input nodes unsettled, so it runs 3 ms.
+optran 1 1 1 1u 3m 0
 let half = supply/2
 let bit_time = 6*31.25u
 let code = vector(5)*0

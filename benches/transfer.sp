@@ -16,6 +16,9 @@ I2 i2 0 20n
 Rhyst hyst_en 0 1k
 
 .control
+* Points next to the comparator's trip can fail Newton, gmin and source stepping; their
+* transient operating point runs 3 ms instead of ngspice's 10 us, which does not settle.
+optran 1 1 1 1u 3m 0
 echo "level,i1,i2,isum,ib" > transfer.csv
 compose levels values 20n 63n 200n
 let n = 0

@@ -5,8 +5,8 @@ XQ1 i1 i1 vdd vdd sg13_lv_pmos w=4u l=1u ng=4      ; W/L 4: 200 nA in moderate i
 XQ2 i2 i2 vdd vdd sg13_lv_pmos w=4u l=1u ng=4      ; matched to Q1
 
 * OUTPUT PAIR, WELL AT THE TAIL
-* The kit's lv PMOS card loses current density above 14 um a finger (45% at 20 um), which measured
-* silicon does not, so the pair keeps 11.25 um fingers where the card is flat. 32 fingers interleave as whole pairs ABBA.
+* The kit's lv PMOS card loses current density above 14 um a finger (44% at 20 um), so the pair
+* keeps 11.25 um fingers where the card is flat. 32 fingers interleave as whole pairs ABBA.
 XQ3 isum i1 tail tail sg13_lv_pmos w=360u l=1u ng=32 ; S3/S1 = 90 leaves the tail 117 mV at 0.8 IB when slow and cold; gate-drain tunnelling grows with W
 XQ4 nm4 i2 tail tail sg13_lv_pmos w=360u l=1u ng=32 ; matched to Q3, same L as Q1 so both pairs share one kappa
 

@@ -57,3 +57,53 @@ The plan was reviewed once before any circuit existed, by reviewers who had no p
      - moderate
      - Decks run the trim logic through d_cosim with kit buffer cells on transistors at the boundary.
      - CI wall time in the README.
+
+Review of the first cut
+-----------------------
+
+A second review read the netlists, benches and failure notes of the first cut against the specification and the plan, and worked its cases by hand (findings 10 to 15; findings 13 and 14 were also simulated outside the project). Finding 16 came from reading the netlists at the same review. The figures below come from the clean-clone run named in the README, on the extracted conveyor and normalizer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 34 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Covered by
+   * - 10
+     - The log device's drain hold loop had no stability row. With the tie closed at slow and 4 nA, vlog carries the tracker's 10 pF and the bypass capacitor passes little of the drain swing. Start-up through the follower XMS was shown only at 4 nA, its easy case.
+     - serious
+     - The conveyor brings the hold amplifier's input gate out as its own port (drain_sense), which the level above joins to the drain, so a bench can break the loop there. The loop keeps {HOLD} degrees or more. A start-up bench powers the chain up with 600 nA already on.
+     - Project rows hold_stability (4 and 200 nA, tie open and closed, every corner, bench hold_loop) and conveyor_startup (600 nA, every corner, I1 within 2% before the first trial of a trim enabled at 1 ms).
+   * - 11
+     - No deck started from the operating point. The logic's reset state kept the hysteresis on, Newton failed on the comparator's bistable loop, and the decks powered up from zero instead.
+     - serious
+     - The logic drives hyst_en, active high, with reset value 0, and turns the hysteresis on at the first clock edge after reset outside the search. Decode, offset, power and flatness now start from the operating point at the mean envelope, which gmin or source stepping finds at every corner and in every mismatch sample of the offset run. Only normalizer_op at slow on the extracted normalizer and comparator_loop at slow with 0.5 nA still need a 3 ms transient operating point.
+     - Decks decode, offset, power and flatness; pending item comparator_dc_convergence for the two decks that still fall back.
+   * - 12
+     - CI cost. The first cut spent about 12,000 core-seconds in ngspice, which on a 2-core machine would pass CI's 120 minutes.
+     - serious
+     - The clock enters the logic through its bridge alone. The flatness deck runs 600 nA as its fourth level. The offset deck runs the successive search itself from its control section, with the logic's bit timing and decision rule, so its 20 samples need no clock; decode and startup still trim through the logic.
+     - CPU and wall time printed by .ci/run, recorded in the README.
+   * - 13
+     - The tracker's offset never reaches the trim, because the tie forces vmean to vlog during the search. At fast it is about 9 mV near 20 nA.
+     - moderate
+     - None asked. A decode with runs of eight ones and eight zeros at fast and 20 nA, run outside the project, made no error.
+     - tracker_loop prints the offset; the model's 64-bit pattern at every corner (pending).
+   * - 14
+     - A trim started during a running pattern could leave vmean near the peak, because the tie lifts vlog quickly and the hold amplifier lowers it slowly.
+     - moderate
+     - None asked. A trim during a running pattern at 20 and 200 nA at tt, run outside the project, decoded every bit after the search.
+     - The datasheet's trim condition (pending).
+   * - 15
+     - The power figure leaves out the trim logic, which d_cosim runs without supply current.
+     - moderate
+     - The flow's power at tt is to be added to the transistor figure.
+     - Row power with the flow's report (pending).
+   * - 16
+     - The comparator's decision branch carried two cascodes (XM12 on vbpc and XM15 on vbn), against the specification's rule of one a branch.
+     - serious
+     - XM15 is gone. The NMOS copy XM16 drives the decision node directly, its resistance of 2 to 3 GOhm turns half an LSB into 0.1 to 0.2 V, and the starved inverters after it supply the gain. The NMOS copy under the old cascode had kept only 6 mV above 4 UT at slow. No other branch of the slicer has two cascodes.
+     - Project rows decision_headroom at slow ({HEADROOM} mV, at least 100) and decision_time at every corner ({DECISION} cycles at most, against 4), bench comparator_decision; rows decode and offset.

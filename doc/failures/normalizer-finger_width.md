@@ -15,7 +15,7 @@ The kit's lv PMOS card stops scaling drain current with width above about 14 um 
 | 20 um | 0.56 | 0.56 | 0.58 |
 | 22.5 um | 0.32 | 0.31 | 0.34 |
 
-(current per um, relative to a 10 um finger). Wide transistors do not lose current density like this in silicon, and measured thresholds of the process settle for wide devices ("VTH vs. W", IHP Open PDK), so this is the card and not the process. The 20 um fingers of the first schematic already ran the pair at about half its drawn strength in simulation, and 22.5 um made it weaker still, so the tail had to sit lower to carry IB.
+(current per um, relative to a 10 um finger). We have not compared this with measured devices; the layout simply keeps its fingers where the card is flat. The 20 um fingers of the first schematic already ran the pair at about half its drawn strength in simulation, and 22.5 um made it weaker still, so the tail had to sit lower to carry IB.
 
 ## Fix
 
@@ -23,4 +23,4 @@ The kit's lv PMOS card stops scaling drain current with width above about 14 um 
 - Q1 and Q2 are four 1 um fingers each (ng=4) for their ABBA group. The card makes a 1 um finger 9% (ss) to 26% (ff) stronger per um than one 4 um finger, which by (UT/kappa) ln 1.09 costs about 2 mV of tail margin at slow.
 - The tail margin at slow is now 117.1 mV on the schematic and 117.2 mV on the extracted layout (the latter from a 3 ms transient operating point, see "Normalizer: slow operating point lost after extraction").
 
-Any other device with fingers wider than 14 um simulates weaker than drawn and needs the same check.
+Any other device with fingers wider than 14 um simulates weaker than drawn and needs the same check. The conveyor's input cascode XMC (one 20 um finger) is such a device; its sizes were chosen on this card, so its figures already include the effect.
