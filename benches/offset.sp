@@ -1,8 +1,9 @@
 * offset: thresholds with the inputs tied, before and after a successive search run by the deck
 .param lev=20n span=2.5n ramp=0.5m
-.param search_start=1.1m second_start=2.05m
+.param first_start=200u search_start={first_start+2*ramp+50u} second_start={search_start+0.95m}
 .csparam span_now={span}
 .csparam ramp_time={ramp}
+.csparam first_time={first_start}
 .csparam search_time={search_start}
 .csparam second_time={second_start}
 .csparam supply={vdd}
@@ -35,23 +36,25 @@ Cd1 d1 0 10n
 Vd0 d0_drive 0 0
 Rd0 d0_drive d0 1k
 Cd0 d0 0 10n
-Vtie tie_drive 0 {vdd}
+* The tie closes after the operating point, and the first sweep waits for the hold loop to
+* settle from that step. Without the starting guess below, gmin and source stepping miss the
+* operating point in some mismatch samples, and ngspice's 10 us transient fallback leaves isum
+* more than 0.1 V off.
+.nodeset v(isum)=0.5 v(vlog)=0.12 v(vmean)=0.12
+Vtie tie_drive 0 PWL(0 0 20u 0 20.1u {vdd})
 Rtie tie_drive tie 1k
 * off at the operating point and during the search
-Vhyst hyst_drive 0 PWL(0 0 30u 0 30.1u {vdd} {search_start-40u} {vdd} {search_start-39.9u} 0
+Vhyst hyst_drive 0 PWL(0 0 {first_start-20u} 0 {first_start-19.9u} {vdd} {search_start-40u} {vdd} {search_start-39.9u} 0
 + {second_start+10u} 0 {second_start+10.1u} {vdd})
 Rhyst hyst_drive hyst_en 1k
 
 * TEST CURRENT INTO ISUM
 * a sweep up from -span and back down before the search and after it, zero during the search
-Itest 0 isum PWL(0 {-span} 50u {-span} {50u+ramp} {span} {50u+2*ramp} {-span}
+Itest 0 isum PWL(0 {-span} {first_start} {-span} {first_start+ramp} {span} {first_start+2*ramp} {-span}
 + {search_start-30u} 0 {second_start-10u} 0 {second_start} {-span} {second_start+50u} {-span}
 + {second_start+50u+ramp} {span} {second_start+50u+2*ramp} {-span})
 
 .control
-* Newton, gmin and source stepping fail in some mismatch samples; ngspice's 10 us transient
-* operating point would leave the input nodes unsettled, so it runs 3 ms.
-optran 1 1 1 1u 3m 0
 let half = supply/2
 let bit_time = 6*31.25u
 let code = vector(5)*0
@@ -96,7 +99,7 @@ let slope = 2*span_now/ramp_time
 let thresholds = vector(4)
 let sweep = 0
 while sweep < 2
-  let start = 50u + sweep*(second_time + 50u - 50u)
+  let start = first_time + sweep*(second_time + 50u - first_time)
   let turn = start + ramp_time
   let stop = turn + ramp_time
   let up_time = -1

@@ -80,8 +80,8 @@ A second review read the netlists, benches and failure notes of the first cut ag
    * - 11
      - No deck started from the operating point. The logic's reset state kept the hysteresis on, Newton failed on the comparator's bistable loop, and the decks powered up from zero instead.
      - serious
-     - The logic drives hyst_en, active high, with reset value 0, and turns the hysteresis on at the first clock edge after reset outside the search. Decode, offset, power and flatness now start from the operating point at the mean envelope, which gmin or source stepping finds at every corner and in every mismatch sample of the offset run. Only normalizer_op at slow on the extracted normalizer and comparator_loop at slow with 0.5 nA still need a 3 ms transient operating point.
-     - Decks decode, offset, power and flatness; pending item comparator_dc_convergence for the two decks that still fall back.
+     - The logic drives hyst_en, active high, with reset value 0, and turns the hysteresis on at the first clock edge after reset outside the search. Decode, offset, power and flatness now start from the operating point at the mean envelope, which gmin or source stepping finds at every corner and, with a starting guess for isum, vlog and vmean, in every mismatch sample of the offset run. normalizer_op and comparator_decision at slow, and the transfer sweep next to the comparator's trip, still need a 3 ms transient operating point.
+     - Decks decode, offset, power and flatness; pending item comparator_dc_convergence for the decks that still fall back.
    * - 12
      - CI cost. The first cut spent about 12,000 core-seconds in ngspice, which on a 2-core machine would pass CI's 120 minutes.
      - serious
