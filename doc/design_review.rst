@@ -75,7 +75,7 @@ A second review read the netlists, benches and failure notes of the first cut ag
    * - 10
      - The log device's drain hold loop had no stability row. With the tie closed at slow and 4 nA, vlog carries the tracker's 10 pF and the bypass capacitor passes little of the drain swing. Start-up through the follower XMS was shown only at 4 nA, its easy case.
      - serious
-     - The conveyor brings the hold amplifier's input gate out as its own port (drain_sense), which the level above joins to the drain, so a bench can break the loop there. The loop keeps {HOLD} degrees or more. A start-up bench powers the chain up with 600 nA already on.
+     - The conveyor brings the hold amplifier's input gate out as its own port (drain_sense), which the level above joins to the drain, so a bench can break the loop there. The loop keeps 57 degrees or more, the least at tt and 4 nA with the tie closed. A start-up bench powers the chain up with 600 nA already on.
      - Project rows hold_stability (4 and 200 nA, tie open and closed, every corner, bench hold_loop) and conveyor_startup (600 nA, every corner, I1 within 2% before the first trial of a trim enabled at 1 ms).
    * - 11
      - No deck started from the operating point. The logic's reset state kept the hysteresis on, Newton failed on the comparator's bistable loop, and the decks powered up from zero instead.
@@ -106,4 +106,4 @@ A second review read the netlists, benches and failure notes of the first cut ag
      - The comparator's decision branch carried two cascodes (XM12 on vbpc and XM15 on vbn), against the specification's rule of one a branch.
      - serious
      - XM15 is gone. The NMOS copy XM16 drives the decision node directly, its resistance of 2 to 3 GOhm turns half an LSB into 0.1 to 0.2 V, and the starved inverters after it supply the gain. The NMOS copy under the old cascode had kept only 6 mV above 4 UT at slow. No other branch of the slicer has two cascodes.
-     - Project rows decision_headroom at slow ({HEADROOM} mV, at least 100) and decision_time at every corner ({DECISION} cycles at most, against 4), bench comparator_decision; rows decode and offset.
+     - Project rows decision_headroom at slow (173.5 mV, at least 100) and decision_time at every corner (2.04 cycles at most, against 4), bench comparator_decision; rows decode and offset.

@@ -13,7 +13,7 @@ Baseband data slicer for an on-off keyed wake-up receiver, in IHP SG13G2. It dec
               v                         |
             isum <-- [ trim DAC ] <-----+---- code -- [ trim logic ] <-- clk rst_n trim_en test_tie
               |                         |                  ^
-         [ comparator ] -- hyst_off ----+                  |
+         [ comparator ] -- hyst_en -----+                  |
               +--------------------------- data -----------+--> data, trim_done
 ```
 
@@ -35,49 +35,69 @@ The conveyor holds the input node still and passes the envelope into a log devic
 
 ## Results
 
-All figures below come from the schematic (no block is drawn yet), from one `signoff run signoff/slicer.toml` that `.ci/run` made in a clean clone on 2026-12-22, with the kit's corner models: tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C) and fast (ff, 1.32 V, 70 C). None comes from an extracted layout or from the model, which do not exist yet. Rows that are missed or not yet built are listed in signoff/pending.
+All figures below come from one clean-clone run of `.ci/run` on 2026-12-22 (commit 74f6dce, the commit before this README's figures), with the kit's corner models: tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C, passives wcs) and fast (ff, 1.32 V, 70 C, passives bcs). The conveyor and the normalizer are simulated from their extracted layouts (capacitance only) and every other block from its schematic, in every deck that contains them. None comes from the model, which does not exist yet. Rows that are missed or not yet built are listed in signoff/pending.
 
-| Row | Limit | tt | slow | fast | Status |
-|---|---|---|---|---|---|
-| decode_typical, bit errors at 20 and 200 nA | 0 | 0 and 0 | | | met |
-| decode_corners, bit errors at 20 and 200 nA | 0 | 0 and 0 | 0 and 0 | 0 and 0 | met |
-| flatness, 20 to 200 nA | 1.5 dB | 0.32 dB | 0.37 dB | 1.14 dB | met |
-| flatness_600 (stretch), 20 to 600 nA | 1.5 dB | 1.36 dB | 1.49 dB | 2.19 dB | printed, missed at fast |
-| bandwidth at 20 nA | 20 kHz min | | 62.4 kHz | | met |
-| offset_trimmed, 20 mismatch samples | +/- 3% of IB | -1.61% to +0.98% | | | met |
-| offset_untrimmed (stretch), 20 samples | +/- 20% of IB | -10.09% to +0.97% | | | printed |
-| trim_cycles | 64 | 56.0 | 56.0 | 56.0 | met |
-| bias_startup | 1.0 ms | 0.10 ms | 0.10 ms | 0.11 ms | met |
-| power at 200 nA | 0.8 uW | 0.62 uW | | | met |
-| conveyor_stability at 4 and 200 nA | 45 deg min | 62.4, 76.2 | 62.5, 74.1 | 68.1, 83.8 | met |
-| tracker_stability | 45 deg min | 89.2 | 89.1 | 93.5 | met |
-| comparator_stability at 0.5 and 10 nA | 45 deg min | 78.4, 83.9 | 75.3, 83.3 | 87.4, 98.5 | met |
-| vlog_floor, log device drain at 4 nA (own row) | 150 mV min | 196 mV | 181 mV | 196 mV | met |
-| tail_margin at 0.8 IB (own row) | 100 mV min | | 102.2 mV | | met |
-| dac_step, largest step (own row) | 1.5 LSB | 1.24 | 1.08 | 1.15 | met |
-| transfer_error (own stretch row), against IB (I1 - I2)/(I1 + I2) | 5% of IB | 11.7% | 14.0% | 16.4% | printed, missed |
-| model_agreement, model_pattern, logic and flow rows | | | | | not built, pending |
+| Row | Limit | tt | slow | fast | Source | Status |
+|---|---|---|---|---|---|---|
+| decode_typical, bit errors at 20 and 200 nA | 0 | 0 and 0 | | | drawn blocks extracted | met |
+| decode_corners, bit errors at 20 and 200 nA | 0 | 0 and 0 | 0 and 0 | 0 and 0 | drawn blocks extracted | met |
+| flatness, 20 to 200 nA | 1.5 dB | 0.32 dB | 0.35 dB | 0.91 dB | drawn blocks extracted | met |
+| flatness_600 (stretch), 20 to 600 nA | 1.5 dB | 1.24 dB | 1.35 dB | 1.89 dB | drawn blocks extracted | printed, missed at fast |
+| bandwidth at 20 nA | 20 kHz min | | 61.4 kHz | | drawn blocks extracted | met |
+| offset_trimmed, 20 mismatch samples | +/- 3% of IB | -1.12% to +0.73% | | | drawn blocks extracted | met |
+| offset_untrimmed (stretch), 20 samples | +/- 20% of IB | -5.97% to +6.91% | | | drawn blocks extracted | printed |
+| trim_cycles | 64 | 57.0 | 57.0 | 56.0 | drawn blocks extracted | met |
+| bias_startup | 1.0 ms | 0.10 ms | 0.10 ms | 0.11 ms | drawn blocks extracted | met |
+| power at 200 nA | 0.8 uW | 0.62 uW | | | drawn blocks extracted | met |
+| conveyor_stability at 4 and 200 nA | 45 deg min | 62.9, 76.0 | 62.9, 73.9 | 69.4, 84.5 | conveyor extracted | met |
+| tracker_stability | 45 deg min | 89.2 | 89.1 | 93.4 | drawn blocks extracted | met |
+| comparator_stability at 0.5 and 10 nA | 45 deg min | 77.8, 83.3 | 74.7, 82.9 | 86.6, 98.0 | normalizer extracted | met |
+| vlog_floor, log device drain at 4 nA (own row) | 150 mV min | 196 mV | 181 mV | 197 mV | drawn blocks extracted | met |
+| hold_stability, worst of 4 and 200 nA, tie open and closed (own row) | 45 deg min | 57.1 | 58.6 | 71.8 | drawn blocks extracted | met |
+| conveyor_startup at 600 nA (own row) | 1.8 ms | 1.24 ms | 1.61 ms | 0.76 ms | drawn blocks extracted | met |
+| tail_margin at 0.8 IB (own row) | 100 mV min | | 117.2 mV | | normalizer extracted | met |
+| decision_headroom (own row) | 100 mV min | | 173.5 mV | | normalizer extracted | met |
+| decision_time at half an LSB (own row) | 4 cycles | 2.04 | 1.71 | 1.66 | normalizer extracted | met |
+| dac_step, largest step (own row) | 1.5 LSB | 1.10 | 1.08 | 1.15 | normalizer extracted | met |
+| transfer_error (own stretch row), against IB (I1 - I2)/(I1 + I2) | 5% of IB | 11.6% | 13.9% | 14.5% | normalizer extracted | printed, missed |
+| model_agreement, model_pattern, logic and flow rows | | | | | | not built, pending |
 
-The log device's gate (vlog) itself sits at 120 mV (tt), 179 mV (slow) and 45 mV (fast) at 4 nA, because the kit's lv NMOS threshold is that low when fast and hot; the design holds the device's drain instead, which is what keeps it saturated (design review, finding 4). The transfer bench sweeps I1 from a tenth to ten times I2 at 20, 63 and 200 nA with the trim DAC at mid-scale, so its error includes the untrimmed offset of the normalizer and the comparator. Its worst points lie outside the span of the pattern: 11.7% of IB at tt at 200 nA with I1/I2 = 6.2, 14.0% at slow, and 16.4% at fast at 20 nA with I1/I2 = 10. Within the pattern's span, I1/I2 from 0.45 to 2.2, the largest errors are 6.5% (tt), 7.6% (slow) and 13.1% (fast), read from the same run's transfer.csv files.
+The drawn blocks have configurations of their own, each judged on its extracted layout alone, with zero DRC errors and an LVS match in the same run:
 
-How the benches run: the whole-slicer decks power up from zero supply, because ngspice finds no DC operating point of the slicer with the comparator's hysteresis on (pending item comparator_dc_convergence). The 32 kHz clock, the slowest thing to simulate, runs only where the logic acts: in decode from three cycles before the enable to just after the search, in start-up from three cycles before the enable, in power from one cycle before the enable through the averaging window, and in offset for the test_tie synchroniser and for the search. With test_tie high the search skips its 24-cycle settling wait, because the tie already holds the tracker, so the offset deck's search takes 33 cycles; decode, start-up and power run the normal 57-cycle sequence (56.0 cycles from the enable edge to trim_done). The trim logic runs as RTL in Icarus through ngspice's d_cosim, with kit sg13g2_buf_1 cells on transistors at every boundary pin. All decks use reltol=1e-4, Gear, abstol=1e-15 and chgtol=1e-16, which suit currents of tens of picoamps.
+| Block | Row | Limit | tt | slow | fast | Status |
+|---|---|---|---|---|---|---|
+| conveyor | input_node, input voltage at 4 and 200 nA | 650 mV | 542 mV | 577 mV | 481 mV | met |
+| conveyor | copy_error (stretch), I1 against the current into ienv | 5% | 16.3% | 16.1% | 18.6% | printed, missed |
+| normalizer | normalizer_error, against IB (I1 - I2)/(I1 + I2) at I1/I2 = 2.24 and 0.45 | 5% of IB | 6.6% | 7.6% | 11.8% | missed, pending |
+| normalizer | normalizer_spread (stretch), 200 against 20 nA | 1.2 dB | 1.22 dB | 1.31 dB | 1.47 dB | printed, missed |
+
+The conveyor covers 8954 um2 with 357 fF of extracted wiring, and the normalizer 2914 um2 with 210 fF; doc/conveyor_layout.png and doc/normalizer_layout.png show them (made by layout/snapshot.py from the built GDS). The copy error is common to I1 and the I2 transistor, whose drains sit at the same voltage, so it cancels in the normalizer (failure note "Conveyor: the I1 copy runs 11 to 19% high"). The normalizer alone misses its own equation at 200 nA through moderate inversion of its input diodes and at fast through leakage into its output pair; in the chain the source loss at 20 nA works against the first, and the trim takes out the offset part of the second, which is why flatness and decoding hold.
+
+The log device's gate (vlog) itself sits at 120 mV (tt), 179 mV (slow) and 45 mV (fast) at 4 nA, because the kit's lv NMOS threshold is that low when fast and hot; the design holds the device's drain instead, which is what keeps it saturated (design review, finding 4). The transfer bench sweeps I1 from a tenth to ten times I2 at 20, 63 and 200 nA with the trim DAC at mid-scale, so its error includes the untrimmed offset of the normalizer and the comparator, and its worst points lie outside the span of the pattern.
+
+How the benches run: decode, offset, power and flatness start from ngspice's operating point at the mean envelope. The logic resets hyst_en to 0, which is also what its bridges give at the operating point, so Newton solves the slicer with the comparator free of its bistable loop, and the hysteresis comes on at the first clock edge after reset. Only startup and conveyor_startup ramp the supply from zero, because start-up is what they show. normalizer_op and comparator_decision at slow and one or two points of the transfer sweep next to the comparator's trip still fall back to a transient operating point, which runs 3 ms there (pending item comparator_dc_convergence). The clock enters the trim logic through its bridge alone and runs only where the logic acts: in decode from about one cycle before the enable to just after the search, in startup from three cycles before the enable, and in power from one cycle before the enable through the averaging window. The trim logic runs as RTL in Icarus through ngspice's d_cosim, with kit sg13g2_buf_1 cells on transistors at its other boundary pins. The offset deck does not run the logic: its control section makes the same successive search (six clock cycles a bit, the same decision rule) by altering the code sources while the transient is stopped, because the clocked logic cost about a minute a sample; decode and startup trim through the logic. All decks use reltol=1e-4, Gear, abstol=1e-15 and chgtol=1e-16, which suit currents of tens of picoamps.
+
+Each block's shortest benches were also run once outside CI at the crossings of the specification's ranges (doc/crossings.rst).
 
 ## Running it
 
-    make sim     # decode bench at typical, prints bit_errors at 20 and 200 nA
-    make test    # pytest, then signoff run on every configuration in signoff/, then signoff/pending
+    make layout     # the drawn blocks' GDS in build/layout, from their KLayout scripts
+    make sim        # decode bench at typical, prints bit_errors at 20 and 200 nA
+    make test       # pytest, then signoff run on every configuration in signoff/, then signoff/pending
+    make crossings  # each block's shortest benches at the crossings, outside CI, logs in build/crossings
 
-The project needs the `signoff` command, which judges every figure against the locked limits in signoff/slicer.limits.toml. Only a run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which `make test` prints. It also needs ngspice with d_cosim, Icarus Verilog, Yosys with read_slang and the IHP SG13G2 PDK under PDK_ROOT. CI runs `.ci/run`, which installs pytest and calls `make test`.
+The project needs the `signoff` command, which judges every figure against the locked limits in signoff/slicer.limits.toml and the drawn blocks in their own configurations (signoff/conveyor.toml, signoff/normalizer.toml). Only a run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which `make test` prints. It also needs ngspice with d_cosim, Icarus Verilog, Yosys with read_slang, KLayout and the IHP SG13G2 PDK under PDK_ROOT. CI runs `.ci/run`, which installs pytest, builds the RTL, the synthesis check and the layouts, and calls `make test`.
 
-CI wall time: 1569 s (26 minutes) on 8 cores, measured by `.ci/run` in a clean clone with an empty HOME on 2026-12-22, the same run as the table; it ended SIGNOFF OPEN with exit status 0. The offset bench's 20 mismatch samples take about half of it, and every whole-slicer deck spends most of its time at the clock edges in the boundary buffers of the trim logic.
+CI time: 430 s of wall time and 2775 s of CPU time (user plus system of every child process) on 8 cores, printed by `.ci/run` in a clean clone with an empty HOME on 2026-12-22, the same run as the tables; it ended SIGNOFF OPEN with exit status 0. The budget is 5,000 core-seconds, so that a 2-core machine also finishes within 120 minutes. In separate runs on this machine the offset deck's 20 mismatch samples took about 780 core-seconds and one decode run about 100.
 
 ## Layout of the repository
 
 | Folder | Content |
 |---|---|
 | circuits | one subcircuit a block, slicer.spice wires them |
+| layout | one KLayout script for each drawn block (conveyor, normalizer), and the PNG renderer |
 | benches | ngspice decks, one for each row group |
 | rtl | trim search and its d_cosim wrapper |
-| scripts, tests | transfer reference and its tests |
-| signoff | configuration, locked limits copy, pending list |
-| doc | design review table, design failure notes |
+| scripts, tests | transfer reference and its tests; tests/faults holds the planted faults |
+| signoff | configurations, locked limits copy, pending list; signoff/crossings for the crossing runs |
+| doc | design review table, crossings, design failure notes, layout pictures |
