@@ -1,6 +1,7 @@
-* ANALOG CHAIN, AMMETER BETWEEN NORMALIZER AND COMPARATOR
+* ANALOG CHAIN, AMMETERS ON I1 AND BETWEEN NORMALIZER AND COMPARATOR
 Xbias vdd 0 ibias vbpc vbn bias
-Xconveyor vdd 0 ienv ienv log_drain log_drain vlog vmean i1 i2 ibias vbpc vbn conveyor
+Xconveyor vdd 0 ienv ienv log_drain log_drain vlog vmean i1_copy i2 ibias vbpc vbn conveyor
+Vi1 i1 i1_copy 0
 Xtracker vdd 0 vlog vmean vmean tie ibias vbpc vbn tracker
 Xnormalizer vdd 0 i1 i2 isum_out ibias vbpc vbn normalizer
 Vsum isum_out isum 0

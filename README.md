@@ -99,5 +99,5 @@ CI time: 430 s of wall time and 2775 s of CPU time (user plus system of every ch
 | benches | ngspice decks, one for each row group |
 | rtl | trim search and its d_cosim wrapper |
 | scripts, tests | transfer reference and its tests; tests/faults holds the planted faults |
-| signoff | configurations, locked limits copy, pending list; signoff/crossings for the crossing runs |
+| signoff | configurations, locked limits copy, pending list; signoff/corners holds the corners that the drawn blocks and the crossing runs share, signoff/crossings the crossing runs |
 | doc | design review table, crossings, design failure notes, layout pictures |
