@@ -35,7 +35,7 @@ The conveyor holds the input node still and passes the envelope into a log devic
 
 ## Results
 
-All figures below come from one clean-clone run of `.ci/run` on 2026-12-22 (commit 74f6dce, the commit before this README's figures), with the kit's corner models: tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C, passives wcs) and fast (ff, 1.32 V, 70 C, passives bcs). The conveyor and the normalizer are simulated from their extracted layouts (capacitance only) and every other block from its schematic, in every deck that contains them. None comes from the model, which does not exist yet. Rows that are missed or not yet built are listed in signoff/pending.
+All figures below come from one clean-clone run of `.ci/run` on 2026-12-22 (commit d78dcd6, the commit before this README's figures), with the kit's corner models: tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C, passives wcs) and fast (ff, 1.32 V, 70 C, passives bcs). The conveyor and the normalizer are simulated from their extracted layouts (capacitance only) and every other block from its schematic, in every deck that contains them. None comes from the model, which does not exist yet. Rows that are missed or not yet built are listed in signoff/pending.
 
 | Row | Limit | tt | slow | fast | Source | Status |
 |---|---|---|---|---|---|---|
@@ -54,7 +54,7 @@ All figures below come from one clean-clone run of `.ci/run` on 2026-12-22 (comm
 | comparator_stability at 0.5 and 10 nA | 45 deg min | 77.8, 83.3 | 74.7, 82.9 | 86.6, 98.0 | normalizer extracted | met |
 | vlog_floor, log device drain at 4 nA (own row) | 150 mV min | 196 mV | 181 mV | 197 mV | drawn blocks extracted | met |
 | hold_stability, worst of 4 and 200 nA, tie open and closed (own row) | 45 deg min | 57.1 | 58.6 | 71.8 | drawn blocks extracted | met |
-| conveyor_startup at 600 nA (own row) | 1.8 ms | 1.24 ms | 1.61 ms | 0.76 ms | drawn blocks extracted | met |
+| conveyor_startup at 600 nA (own row) | 1.8 ms | 1.24 ms | 1.60 ms | 0.76 ms | drawn blocks extracted | met |
 | tail_margin at 0.8 IB (own row) | 100 mV min | | 117.2 mV | | normalizer extracted | met |
 | decision_headroom (own row) | 100 mV min | | 173.5 mV | | normalizer extracted | met |
 | decision_time at half an LSB (own row) | 4 cycles | 2.04 | 1.71 | 1.66 | normalizer extracted | met |
@@ -88,7 +88,7 @@ Each block's shortest benches were also run once outside CI at the crossings of 
 
 The project needs the `signoff` command, which judges every figure against the locked limits in signoff/slicer.limits.toml and the drawn blocks in their own configurations (signoff/conveyor.toml, signoff/normalizer.toml). Only a run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which `make test` prints. It also needs ngspice with d_cosim, Icarus Verilog, Yosys with read_slang, KLayout and the IHP SG13G2 PDK under PDK_ROOT. CI runs `.ci/run`, which installs pytest, builds the RTL, the synthesis check and the layouts, and calls `make test`.
 
-CI time: 430 s of wall time and 2775 s of CPU time (user plus system of every child process) on 8 cores, printed by `.ci/run` in a clean clone with an empty HOME on 2026-12-22, the same run as the tables; it ended SIGNOFF OPEN with exit status 0. The budget is 5,000 core-seconds, so that a 2-core machine also finishes within 120 minutes. In separate runs on this machine the offset deck's 20 mismatch samples took about 780 core-seconds and one decode run about 100.
+CI time: 503 s of wall time and 3355 s of CPU time (user plus system of every child process) on 8 cores, printed by `.ci/run` in a clean clone with an empty HOME on 2026-12-22, the same run as the tables; it ended SIGNOFF OPEN with exit status 0. The same decks took 2775 s of CPU in a clean-clone run an hour earlier, so the figure varies by about a fifth from run to run on this machine. The budget is 5,000 core-seconds, so that a 2-core machine also finishes within 120 minutes. In separate runs on this machine the offset deck's 20 mismatch samples took about 780 core-seconds and one decode run about 100.
 
 ## Layout of the repository
 
