@@ -2,7 +2,7 @@ BUILD := build
 IVERILOG := iverilog -g2012
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl synth layout sim test pytest signoff crossings clean
+.PHONY: all rtl synth layout sim test pytest signoff crossings datasheet clean
 
 all: rtl synth layout
 
@@ -63,6 +63,22 @@ crossings: rtl layout
 			signoff sim signoff/crossings/$$config.toml $$bench --corner $$0 \
 			--out $(BUILD)/crossings/$$bench-$$0 > $(BUILD)/crossings/$$bench-$$0.log 2>&1; \
 			echo "$$bench $$0: exit $$?"'
+
+# datasheet measurements beside the rows, outside CI; the logs land in build/datasheet
+DATASHEET_RUNS := hysteresis:tt hysteresis:slow hysteresis:fast blocks:tt blocks:slow blocks:fast \
+	noise:tt recovery:tt:ienv=20n recovery:tt:ienv=200n,ratio=0.1 \
+	devices:tt devices:slow devices:fast leakage:tt leakage:fast
+
+datasheet: rtl layout
+	mkdir -p $(BUILD)/datasheet
+	for item in $(DATASHEET_RUNS); do echo $$item; done | \
+		xargs -P $$(nproc) -n 1 sh -c 'bench=$$(echo $$0 | cut -d: -f1); corner=$$(echo $$0 | cut -d: -f2); \
+			at=$$(echo $$0 | cut -s -d: -f3); name=$$(echo $$0 | tr ":=," "---"); \
+			flags=""; [ -n "$$at" ] && for pair in $$(echo $$at | tr "," " "); do flags="$$flags --at $$pair"; done; \
+			case $$bench in devices|leakage) flags="$$flags --schematic";; esac; \
+			signoff sim signoff/datasheet/datasheet.toml $$bench --corner $$corner $$flags \
+			--out $(BUILD)/datasheet/$$name > $(BUILD)/datasheet/$$name.log 2>&1; \
+			echo "$$name: exit $$?"'
 
 clean:
 	rm -rf $(BUILD)

@@ -1,0 +1,9 @@
+# PORT BUDGETS ON THE BUILT TREE
+set ::clock_tree_built 1
+source $::env(TRIM_SAR_SDC)
+
+# TIMING REPAIR
+estimate_parasitics -placement
+repair_timing_helper
+detailed_placement
+check_placement -verbose
