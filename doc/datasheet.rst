@@ -1,0 +1,205 @@
+Slicer datasheet
+================
+
+The slicer turns the envelope current of an on-off keyed wake-up receiver into a data bit at
+2 kb/s, over 20 to 200 nA of envelope and without an AGC loop. The envelope passes through a
+regulated-cascode conveyor into a log NMOS. A copy of that device gives I1, and a transistor
+driven by a 2 ms low-pass of the log voltage gives I2, the geometric mean of the envelope. The
+subthreshold Gilbert gain cell of Andreou and Boahen ("Translinear Circuits in Subthreshold
+MOS", section 3.1.1) returns IB (I1 - I2)/(I1 + I2) with IB = 10 nA, so the current at the
+comparator does not depend on the envelope level. A current comparator with 10% of IB of
+hysteresis slices it at zero, and a 5-bit trim DAC at its input cancels the offset that a
+successive search finds at start-up.
+
+This note is not complete yet. The sections below hold what has been measured so far. The
+table of every specification row at each corner and the plots are still to come, and until
+then the README's results table gives the rows of the last clean-clone CI run.
+
+Pins
+----
+
+=========== =========== =================== ==============================================
+Pin         Direction   Level               Function
+=========== =========== =================== ==============================================
+vdd, vss    supply      1.08 to 1.32 V      one supply for analog and logic
+ienv        current in  4 to 200 nA         envelope, flowing into the pin (600 nA stretch)
+ibias       current out 10 nA               master bias, drawn out of the pin
+clk         digital in  32 kHz              trim clock
+rst_n       digital in  active low, async   resets the trim logic to mid-scale
+trim_en     digital in  rising edge         starts the offset search
+test_tie    digital in  high                keeps the inputs tied, hysteresis on, outside
+                                            the search (offset measurement)
+data        digital out                     one when the envelope is above its mean
+trim_done   digital out                     search finished, code held
+=========== =========== =================== ==============================================
+
+Operating conditions are 1.08 to 1.32 V and 0 to 70 C. The envelope source is expected to
+look like 1 GOhm in parallel with 1 pF.
+
+Trim sequence
+-------------
+
+After reset the logic holds the code at mid-scale and turns the hysteresis on at the first
+clock edge. A rising edge on trim_en starts the search: two cycles synchronise the edge, the
+tie switch closes and holds vmean on vlog for 24 cycles, then each of the five bits is tried
+for six cycles with the hysteresis off, and one cycle finishes. The search takes 57 cycles,
+against 64 allowed. The code holds after trim_done, which also restores the hysteresis and
+opens the tie.
+
+The search must run with the envelope steady (carrier off or a steady level), after the bias
+has started (0.11 ms worst) and after the conveyor has settled. With 600 nA present at
+power-up the conveyor settles in 1.60 ms at slow, so an enable at 1 ms puts the first trial
+after it. A new edge on trim_en restarts the search from mid-scale.
+
+Comparator hysteresis
+---------------------
+
+The offset bench ramps its test current over 0.5 ms, and the decision delay widens the loop
+there. We measured the width with two slower triangular ramps of +/- 25% of IB, 10 ms and
+5 ms a side, with the inputs tied at 20 nA and the code at mid-scale. The delay widens the
+loop in proportion to the slope, so the difference of the two widths bounds its share of the
+slower one.
+
+=========== ============= ============ ================ ==========================
+Corner      Width, 10 ms  Width, 5 ms  Delay share      Midpoint (untrimmed)
+=========== ============= ============ ================ ==========================
+tt          9.59% of IB   10.03%       4.6%             +1.17%
+slow        9.62%         10.07%       4.7%             +1.11%
+fast        9.59%         9.89%        3.2%             +6.25%
+=========== ============= ============ ================ ==========================
+
+Source: deck benches/datasheet/hysteresis.sp by ``signoff sim signoff/datasheet/datasheet.toml
+hysteresis``, commit 41dceff, conveyor and normalizer extracted, other blocks schematic.
+
+kappa and eta
+-------------
+
+The model bench takes both from single-device sweeps at the drawn sizes, in saturation at
+20 nA. kappa is (UT/ID) dID/dVG and eta is -(UT/ID) dID/dVS at fixed gate and bulk.
+
+=============================== ============== ============== ==============
+Devices                         tt             slow           fast
+=============================== ============== ============== ==============
+log device, I1 copy, I2 (NMOS)  0.741 / 0.861  0.736 / 0.853  0.743 / 0.870
+normalizer input diodes (PMOS)  0.806 / 0.962  0.812 / 0.963  0.796 / 0.963
+normalizer output pair (PMOS)   0.811 / 0.984  0.822 / 0.988  0.780 / 0.965
+=============================== ============== ============== ==============
+
+Source: the model command bench (scripts/model_bench.py), one run at each corner while it was
+built. The NMOS devices leave weak inversion above a few tens of nA at their drawn size
+(kappa falls from 0.80 at 4 nA to about 0.45 at 200 nA), so the model uses an EKV law for
+the log conversion.
+
+Channel lengths and output conductance
+--------------------------------------
+
+Each group below shows the drain current and output conductance at the 20 nA operating point
+(hysteresis off, tie open), from benches/datasheet/devices.sp on the schematic. A stack is
+judged at its top unit, whose own gds is divided by its gain over the unit below, so a long
+stack reads high.
+
+============================= ======================== ========== ============= =============
+Group                         Size                     ID at tt   gout tt       gout fast
+============================= ======================== ========== ============= =============
+log device                    2u/10u, two in series    19.5 nA    6.0 nS        5.5 nS
+I1 copy, I2 transistor        2u/10u, two in series    22.6 nA    2.7 nS        2.1 nS
+input cascode                 20u/1u                   19.5 nA    0.59 nS       0.89 nS
+normalizer input diode        4u/1u, 4 fingers         22.6 nA    0.98 nS       4.1 nS
+normalizer output pair        360u/1u, 32 fingers      5.3 nA     0.26 nS       2.4 nS
+normalizer tail               1u/10u                   10.8 nA    0.62 nS       0.43 nS
+normalizer output mirror      1u/10u, four in series   5.8 nA     1.25 nS       1.9 nS
+tracker input pair            4u/4u                    0.16 nA    5.5 pS        250 pS
+tracker tail                  0.5u/10u, 19 in series   0.31 nA    0.58 pS       1.9 pS
+comparator first stage load   1u/10u, two in series    5.4 nA     29 pS         16 pS
+bias master unit              1u/10u                   10.8 nA    0.45 nS       0.43 nS
+trim DAC leg under cascode    1u/10u and 0.3u/1u       0.07 nA    0.5 fS        3 fS
+============================= ======================== ========== ============= =============
+
+The output pair and the input diodes are short (1 um) for bandwidth, so their output
+conductance is high, but their drains sit at fixed voltages (the diode's own gate and the
+comparator's held input) and the error stays common to both sides. The copies of the log
+device have 20 um, because their drains sit about 0.4 V above the log device's. The copy error
+that remains (16 to 19%, from the conveyor's own configuration) is common to I1 and I2, whose
+drains sit at the same voltage, so it cancels in the normalizer.
+
+Input compliance
+----------------
+
+The ienv pin voltage, read at the end of 2 ms steps of the envelope in a transient from the
+operating point at 200 nA (benches/datasheet/blocks.sp, conveyor extracted):
+
+====== ======== ======== ======== ======== ========
+Corner 4 nA     20 nA    63 nA    200 nA   600 nA
+====== ======== ======== ======== ======== ========
+tt     541.2 mV 541.5 mV 541.7 mV 541.9 mV 542.8 mV
+slow   576.8 mV 577.0 mV 577.2 mV 577.3 mV 577.9 mV
+fast   477.6 mV 478.5 mV 479.1 mV 480.1 mV 483.2 mV
+====== ======== ======== ======== ======== ========
+
+Note that a DC sweep straight to 600 nA finds a second solution at tt with the log drain near
+vdd and the pin at 984 mV. The transient from a lower level never reaches it, and the
+conveyor_startup row shows that a supply ramp with 600 nA present does not either.
+
+Supply current by block
+-----------------------
+
+At the operating point with a 200 nA DC envelope, hysteresis off (benches/datasheet/blocks.sp).
+I1 and I2 flow from vdd through the normalizer's input diodes into the conveyor's copies, so
+they are counted under the normalizer.
+
+============ ========= ========= =========
+Block        tt        slow      fast
+============ ========= ========= =========
+bias         34.7 nA   33.3 nA   36.2 nA
+conveyor     3.0 nA    2.5 nA    4.2 nA
+tracker      0.65 nA   0.59 nA   0.87 nA
+normalizer   450.7 nA  447.0 nA  451.8 nA
+comparator   27.9 nA   11.6 nA   47.2 nA
+trim DAC     3.7 nA    3.3 nA    22.2 nA
+total        520.8 nA  498.3 nA  569.7 nA
+============ ========= ========= =========
+
+The trim logic's routed gates draw 0.088 uW at tt with the 32 kHz clock running, from OpenSTA
+on the typical Liberty (flow/run.sh).
+
+Hot leakage
+-----------
+
+At ff and 70 C with no envelope, the I1 copy still carries 1.90 nA and the I2 transistor
+4.72 nA, with vlog at 15 mV (tt: 0.10 nA and 0.16 nA). At 4 nA the copy gives 4.24 nA at
+fast against 4.05 nA at tt. The tie switch leaks 0.24 pA when off, and the tracker sits
+19.7 mV above vlog at 4 nA (1.8 mV at tt). The trim DAC's off switches are printed by the
+dac_steps bench at every corner. Source: benches/datasheet/leakage.sp on the schematic.
+
+Noise
+-----
+
+ngspice's devices make no noise in transient, so this is an estimate from .noise at the 20 nA
+operating point. The normalizer's output current, referred back to ienv, has 0.55 pA/sqrt(Hz)
+at 1 kHz and 66 pA rms from 100 Hz to 20 kHz at tt. The comparator's own noise is not in it.
+Source: benches/datasheet/noise.sp.
+
+Recovery after a 20 dB step
+---------------------------
+
+The pattern 0xF2C8 runs three times at 80% depth after the trim, and the envelope steps by
+20 dB at the start of the second repetition (benches/datasheet/recovery.sp, tt, whole slicer
+with the trim logic).
+
+=================== ===================== ================================
+Step                Errors after the step Last wrong bit after the step
+=================== ===================== ================================
+20 nA to 200 nA     2                     bit 6
+200 nA to 20 nA     5                     bit 7
+=================== ===================== ================================
+
+The tracker must bring I2 within the on/off ratio of the new level, so decoding returns
+within six to seven bits (3 to 3.5 ms) in either direction.
+
+Drawn blocks
+------------
+
+The conveyor covers 8954 um2 and the normalizer 2914 um2 (signoff's area figures of the last
+clean-clone CI run). Each PMOS pair sits in its own n-well. The normalizer's input diodes
+have their well at vdd, which is their source, and the output pair's well is tied to the tail
+node, its common source. The conveyor's input cascode has its well at vdd.

@@ -35,7 +35,7 @@ The conveyor holds the input node still and passes the envelope into a log devic
 
 ## Results
 
-All figures below come from one clean-clone run of `.ci/run` on 2026-12-22 (commit d78dcd6, the commit before this README's figures), with the kit's corner models: tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C, passives wcs) and fast (ff, 1.32 V, 70 C, passives bcs). The conveyor and the normalizer are simulated from their extracted layouts (capacitance only) and every other block from its schematic, in every deck that contains them. None comes from the model, which does not exist yet. Rows that are missed or not yet built are listed in signoff/pending.
+All figures below come from one clean-clone run of `.ci/run` on 2026-12-22 (commit d78dcd6, the commit before this README's figures), with the kit's corner models: tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C, passives wcs) and fast (ff, 1.32 V, 70 C, passives bcs). The conveyor and the normalizer are simulated from their extracted layouts (capacitance only) and every other block from its schematic, in every deck that contains them. The model rows compare the real-number model, whose parameters come from block sweeps at the same corner, with those netlists. The logic and flow rows come from Icarus and from the OpenROAD flow of the trim logic. Rows that are missed or not yet built are listed in signoff/pending.
 
 | Row | Limit | tt | slow | fast | Source | Status |
 |---|---|---|---|---|---|---|
@@ -60,7 +60,15 @@ All figures below come from one clean-clone run of `.ci/run` on 2026-12-22 (comm
 | decision_time at half an LSB (own row) | 4 cycles | 2.04 | 1.71 | 1.66 | normalizer extracted | met |
 | dac_step, largest step (own row) | 1.5 LSB | 1.10 | 1.08 | 1.15 | normalizer extracted | met |
 | transfer_error (own stretch row), against IB (I1 - I2)/(I1 + I2) | 5% of IB | 11.6% | 13.9% | 14.5% | normalizer extracted | printed, missed |
-| model_agreement, model_pattern, logic and flow rows | | | | | | not built, pending |
+| model_agreement, model against transistors on the normalized transfer | 5% of full scale | 1.75% | | | model and drawn blocks extracted | met |
+| model_pattern (stretch), bit errors of the 64-bit pattern at 20 and 200 nA | 0 | 0 | 0 | 0 | model | printed, met |
+| logic_bench, failed checks of the trim testbench around the model | 0 | 0 | | | RTL and model, Icarus | met |
+| logic_reset, outputs unknown after reset | 0 | 0 | | | RTL, Icarus | met |
+| flow_routing, router violations | 0 | 0 | | | routed trim logic | met |
+| flow setup and hold slack, slow Liberty, 5% derate | 0 ns min | | 31248 ns, 0.276 ns | | routed trim logic | met |
+| flow setup and hold slack, fast Liberty, 5% derate | 0 ns min | | | 31249 ns, 0.117 ns | routed trim logic | met |
+| logic_power (own row), routed gates at typical with the clock running | 0.8 uW | 0.088 uW | | | routed trim logic, OpenSTA | met |
+| goal: power plus logic_power | 0.8 uW | 0.71 uW | | | | met |
 
 The drawn blocks have configurations of their own, each judged on its extracted layout alone, with zero DRC errors and an LVS match in the same run:
 
@@ -85,8 +93,9 @@ Each block's shortest benches were also run once outside CI at the crossings of 
     make sim        # decode bench at typical, prints bit_errors at 20 and 200 nA
     make test       # pytest, then signoff run on every configuration in signoff/, then signoff/pending
     make crossings  # each block's shortest benches at the crossings, outside CI, logs in build/crossings
+    make datasheet  # the datasheet's measurements beside the rows, outside CI, logs in build/datasheet
 
-The project needs the `signoff` command, which judges every figure against the locked limits in signoff/slicer.limits.toml and the drawn blocks in their own configurations (signoff/conveyor.toml, signoff/normalizer.toml). Only a run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which `make test` prints. It also needs ngspice with d_cosim, Icarus Verilog, Yosys with read_slang, KLayout and the IHP SG13G2 PDK under PDK_ROOT. CI runs `.ci/run`, which installs pytest, builds the RTL, the synthesis check and the layouts, and calls `make test`.
+The project needs the `signoff` command, which judges every figure against the locked limits in signoff/slicer.limits.toml and the drawn blocks in their own configurations (signoff/conveyor.toml, signoff/normalizer.toml). Only a run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which `make test` prints. It also needs ngspice with d_cosim, Icarus Verilog, Yosys with read_slang, KLayout, OpenROAD and OpenSTA with the OpenROAD flow scripts under FLOW_HOME, and the IHP SG13G2 PDK under PDK_ROOT. CI runs `.ci/run`, which installs pytest, builds the RTL, the synthesis check and the layouts, and calls `make test`.
 
 CI time: 503 s of wall time and 3355 s of CPU time (user plus system of every child process) on 8 cores, printed by `.ci/run` in a clean clone with an empty HOME on 2026-12-22, the same run as the tables; it ended SIGNOFF OPEN with exit status 0. The same decks took 2775 s of CPU in a clean-clone run an hour earlier, so the figure varies by about a fifth from run to run on this machine. The budget is 5,000 core-seconds, so that a 2-core machine also finishes within 120 minutes. In separate runs on this machine the offset deck's 20 mismatch samples took about 780 core-seconds and one decode run about 100.
 
@@ -96,8 +105,11 @@ CI time: 503 s of wall time and 3355 s of CPU time (user plus system of every ch
 |---|---|
 | circuits | one subcircuit a block, slicer.spice wires them |
 | layout | one KLayout script for each drawn block (conveyor, normalizer), and the PNG renderer |
-| benches | ngspice decks, one for each row group |
+| benches | ngspice decks, one for each row group; benches/model holds the model's block sweeps and benches/datasheet the datasheet's measurements |
 | rtl | trim search and its d_cosim wrapper |
-| scripts, tests | transfer reference and its tests; tests/faults holds the planted faults |
+| tb | self-checking testbench of the trim search around the model, Icarus reset test, and the command that runs both |
+| model | real-number SystemVerilog model of the chain and its transfer and pattern testbenches |
+| flow | OpenROAD configuration, constraints and run script of the trim logic |
+| scripts, tests | transfer reference, model fitting and the model's command bench, with their tests; tests/faults holds the planted faults |
 | signoff | configurations, locked limits copy, pending list; signoff/corners holds the corners that the drawn blocks and the crossing runs share, signoff/crossings the crossing runs |
-| doc | design review table, crossings, design failure notes, layout pictures |
+| doc | datasheet (in progress), design review table, crossings, design failure notes, layout pictures |
