@@ -35,7 +35,7 @@ The conveyor holds the input node still and passes the envelope into a log devic
 
 ## Results
 
-All figures below come from one clean-clone run of `.ci/run` on 2026-12-22 (commit d78dcd6, the commit before this README's figures), with the kit's corner models: tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C, passives wcs) and fast (ff, 1.32 V, 70 C, passives bcs). The conveyor and the normalizer are simulated from their extracted layouts (capacitance only) and every other block from its schematic, in every deck that contains them. The model rows compare the real-number model, whose parameters come from block sweeps at the same corner, with those netlists. The logic and flow rows come from Icarus and from the OpenROAD flow of the trim logic. Rows that are missed or not yet built are listed in signoff/pending.
+All figures below come from clean-clone runs of `.ci/run` on 2026-12-22 (commits 41dceff and c5cb242, which share every deck), with the kit's corner models: tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C, passives wcs) and fast (ff, 1.32 V, 70 C, passives bcs). The conveyor and the normalizer are simulated from their extracted layouts (capacitance only) and every other block from its schematic, in every deck that contains them. The model rows compare the real-number model, whose parameters come from block sweeps at the same corner, with those netlists. The logic and flow rows come from Icarus and from the OpenROAD flow of the trim logic. Rows that are missed or not yet built are listed in signoff/pending.
 
 | Row | Limit | tt | slow | fast | Source | Status |
 |---|---|---|---|---|---|---|
@@ -97,7 +97,7 @@ Each block's shortest benches were also run once outside CI at the crossings of 
 
 The project needs the `signoff` command, which judges every figure against the locked limits in signoff/slicer.limits.toml and the drawn blocks in their own configurations (signoff/conveyor.toml, signoff/normalizer.toml). Only a run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which `make test` prints. It also needs ngspice with d_cosim, Icarus Verilog, Yosys with read_slang, KLayout, OpenROAD and OpenSTA with the OpenROAD flow scripts under FLOW_HOME, and the IHP SG13G2 PDK under PDK_ROOT. CI runs `.ci/run`, which installs pytest, builds the RTL, the synthesis check and the layouts, and calls `make test`.
 
-CI time: 503 s of wall time and 3355 s of CPU time (user plus system of every child process) on 8 cores, printed by `.ci/run` in a clean clone with an empty HOME on 2026-12-22, the same run as the tables; it ended SIGNOFF OPEN with exit status 0. The same decks took 2775 s of CPU in a clean-clone run an hour earlier, so the figure varies by about a fifth from run to run on this machine. The budget is 5,000 core-seconds, so that a 2-core machine also finishes within 120 minutes. In separate runs on this machine the offset deck's 20 mismatch samples took about 780 core-seconds and one decode run about 100.
+CI time: 442 s of wall time and 2871 s of CPU time (user plus system of every child process) on 8 cores, printed by `.ci/run` in a clean clone with an empty HOME on 2026-12-22 on commit c5cb242; it ended with signoff/slicer.toml at SIGNOFF PASS, signoff/normalizer.toml at SIGNOFF OPEN (normalizer_error, listed in signoff/pending) and exit status 0. The tables above come from the same decks in the run before it (commit 41dceff), whose only failure was the goal's figure names. CPU time varies by about a fifth from run to run on this machine. The budget is 5,000 core-seconds, so that a 2-core machine also finishes within 120 minutes. In separate runs on this machine the offset deck's 20 mismatch samples took about 780 core-seconds and one decode run about 100, the model bench about 125 at tt, and the flow about 60.
 
 ## Layout of the repository
 
