@@ -2,7 +2,7 @@ BUILD := build
 IVERILOG := iverilog -g2012
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl synth layout sim test pytest signoff crossings datasheet clean
+.PHONY: all rtl synth layout sim test pytest signoff crossings datasheet datasheet-doc clean
 
 all: rtl synth layout
 
@@ -67,7 +67,8 @@ crossings: rtl layout
 # datasheet measurements beside the rows, outside CI; the logs land in build/datasheet
 DATASHEET_RUNS := hysteresis:tt hysteresis:slow hysteresis:fast blocks:tt blocks:slow blocks:fast \
 	noise:tt recovery:tt:ienv=20n recovery:tt:ienv=200n,ratio=0.1 \
-	devices:tt devices:slow devices:fast leakage:tt leakage:fast
+	devices:tt devices:slow devices:fast leakage:tt leakage:fast \
+	run_length:tt run_length:slow run_length:fast
 
 datasheet: rtl layout
 	mkdir -p $(BUILD)/datasheet
@@ -79,6 +80,14 @@ datasheet: rtl layout
 			signoff sim signoff/datasheet/datasheet.toml $$bench --corner $$corner $$flags \
 			--out $(BUILD)/datasheet/$$name > $(BUILD)/datasheet/$$name.log 2>&1; \
 			echo "$$name: exit $$?"'
+
+# the datasheet's row table and curves, generated from the last `make signoff` in build/signoff
+RUN_NAME ?= signoff run of commit $(shell git rev-parse --short HEAD)
+
+datasheet-doc:
+	python3 scripts/datasheet_rows.py --run "$(RUN_NAME)" --out doc/datasheet_rows.rst \
+		$(BUILD)/signoff/slicer $(BUILD)/signoff/conveyor $(BUILD)/signoff/normalizer
+	python3 scripts/plot_datasheet.py $(BUILD)/signoff/slicer --doc doc
 
 clean:
 	rm -rf $(BUILD)

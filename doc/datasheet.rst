@@ -11,10 +11,6 @@ comparator does not depend on the envelope level. A current comparator with 10% 
 hysteresis slices it at zero, and a 5-bit trim DAC at its input cancels the offset that a
 successive search finds at start-up.
 
-This note is not complete yet. The sections below hold what has been measured so far. The
-table of every specification row at each corner and the plots are still to come, and until
-then the README's results table gives the rows of the last clean-clone CI run.
-
 Pins
 ----
 
@@ -35,6 +31,14 @@ trim_done   digital out                     search finished, code held
 
 Operating conditions are 1.08 to 1.32 V and 0 to 70 C. The envelope source is expected to
 look like 1 GOhm in parallel with 1 pF.
+
+Specification rows
+------------------
+
+.. include:: datasheet_rows.rst
+
+The rows that are printed but missed are stretch rows, except normalizer_error, which is open
+(see Known limitations below).
 
 Trim sequence
 -------------
@@ -195,6 +199,53 @@ Step                Errors after the step Last wrong bit after the step
 
 The tracker must bring I2 within the on/off ratio of the new level, so decoding returns
 within six to seven bits (3 to 3.5 ms) in either direction.
+
+Longest run of equal bits
+-------------------------
+
+During a long run of equal bits the tracker follows vlog toward the present level, so the
+input of the comparator shrinks toward the tracker's offset. We measured the longest run with
+the real-number model, because the transistor decks are too slow for such records. After the
+trim search each level gets one record: 16 alternating bits, then for every N from 1 to 64 a
+run of N ones, 16 alternating bits, N zeros and 16 alternating bits (model/run_length_tb.sv,
+``signoff sim signoff/datasheet/datasheet.toml run_length --corner CORNER``, parameters fitted
+at that corner from the same netlists as the rows, conveyor and normalizer extracted).
+
+====== ================ ================= ==========================================
+Corner 20 nA            200 nA            Comparator margin at the end of 64 bits
+====== ================ ================= ==========================================
+tt     64 (none failed) 64 (none failed)  +0.29 nA at 20 nA, +0.52 nA at 200 nA
+slow   64 (none failed) 64 (none failed)  +0.33 nA, +0.43 nA
+fast   12               64 (none failed)  -0.27 nA, +0.63 nA
+====== ================ ================= ==========================================
+
+At tt and slow, isum settles inside the hysteresis and the data holds for as long as we ran.
+At fast and 20 nA, the 13th bit of a run of ones is lost. The fitted tracker sits 7.1 mV above
+vlog there, and the trim cannot see that offset because the tie holds vmean on vlog during
+the search, so in a long run of ones isum settles at -0.73 nA, past the release threshold of
+-0.47 nA. The 64-bit pattern, whose runs are eight bits at most, decodes without error at
+every corner. This limit comes from the model alone and has not been run on transistors.
+
+Curves
+------
+
+.. image:: datasheet_transfer.png
+
+The normalized transfer at tt with the trim DAC at mid-scale, from the transfer bench
+(transistors), the model bench's run of the model over the same sweep, and the ideal
+equation. The offset at zero is the untrimmed offset of the normalizer and the comparator.
+
+.. image:: datasheet_amplitude.png
+
+The normalized amplitude of the 16-bit pattern at 80% depth against the envelope's on-level,
+from the flatness bench at each corner (transistors).
+
+.. image:: datasheet_pattern.png
+
+The 64-bit pattern 0xF2C8A5A500FF0D37 through the model at tt after its trim search, at 20 and
+200 nA, with isum and data sampled at mid-bit.
+
+scripts/plot_datasheet.py generated all three from the output of PLOTRUN.
 
 Drawn blocks
 ------------

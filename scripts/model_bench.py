@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Block sweeps at one corner, the model's parameters fitted to them, and the model against the transistors."""
+"""Block sweeps at one corner, the model's parameters fitted to them, and the model against the transistors,
+or the longest run of equal bits that the model decodes."""
 
 import argparse
 import os
@@ -18,6 +19,8 @@ ROOT = Path(__file__).resolve().parents[1]
 PATTERN = 0xF2C8A5A500FF0D37
 PATTERN_BITS = 64
 PATTERN_LEVELS = (20e-9, 200e-9)
+RUN_LONGEST = 64        # bits
+RUN_SETTLE = 16         # alternating bits around each run
 
 # drawn devices whose couplings the datasheet reports, as (name, file, instance)
 DEVICES = (
@@ -233,6 +236,30 @@ def model_pattern(env, params_path):
     return errors, codes
 
 
+def fit_model(env, ut, devices):
+    """The model's parameters from the block sweeps, with what the figures need besides."""
+    couplings, diode = device_sweeps(env, devices, ut)
+    comparator = comparator_sweep(env)
+    rest = comparator["isum_rest"]
+    levels = dac_sweep(env, rest)
+    params = {"ut": ut}
+    params.update(couplings)
+    params["diode_kappa_weak"] = diode["kappa"]
+    params["diode_specific"] = diode["specific"]
+    params.update(normalizer_sweep(env, devices, rest, params, ut))
+    conveyor, conveyor_residual = conveyor_sweep(env, rest, ut)
+    params.update(conveyor)
+    tracker, offsets = tracker_sweep(env, rest)
+    params.update(tracker)
+
+    params["comparator_trip"] = comparator["comparator_trip"]
+    params["comparator_hysteresis"] = comparator["comparator_hysteresis"]
+    params.update({f"dac_{code:02d}": level for code, level in enumerate(levels)})
+    sweeps = {"couplings": couplings, "diode": diode, "comparator": comparator, "levels": levels,
+              "conveyor_residual": conveyor_residual, "offsets": offsets}
+    return params, sweeps
+
+
 def measure(env):
     folder = Path(env["SIGNOFF_DIR"])
     (folder / "model_cpu.csv").write_text("run,cpu_s\n")
@@ -251,27 +278,14 @@ def measure(env):
     transfer_thread = threading.Thread(target=transfer_run)
     transfer_thread.start()
     try:
-        couplings, diode = device_sweeps(env, devices, ut)
-        comparator = comparator_sweep(env)
-        rest = comparator["isum_rest"]
-        levels = dac_sweep(env, rest)
-        params = {"ut": ut}
-        params.update(couplings)
-        params["diode_kappa_weak"] = diode["kappa"]
-        params["diode_specific"] = diode["specific"]
-        params.update(normalizer_sweep(env, devices, rest, params, ut))
-        conveyor, conveyor_residual = conveyor_sweep(env, rest, ut)
-        params.update(conveyor)
-        tracker, offsets = tracker_sweep(env, rest)
-        params.update(tracker)
+        params, sweeps = fit_model(env, ut, devices)
     finally:
         transfer_thread.join()
     if failure:
         raise failure[0]
 
-    params["comparator_trip"] = comparator["comparator_trip"]
-    params["comparator_hysteresis"] = comparator["comparator_hysteresis"]
-    params.update({f"dac_{code:02d}": level for code, level in enumerate(levels)})
+    couplings, diode, comparator = sweeps["couplings"], sweeps["diode"], sweeps["comparator"]
+    levels, conveyor_residual, offsets = sweeps["levels"], sweeps["conveyor_residual"], sweeps["offsets"]
     params_path = folder / "model_params.txt"
     write_parameters(params_path, params, env["SIGNOFF_CORNER"])
 
@@ -325,11 +339,74 @@ def measure(env):
     return figures
 
 
+# RUN LENGTH
+
+def model_run_length(env, params_path, params):
+    """Bit errors against the run length at both levels, the longest clean run, and how far isum
+    stays past the releasing threshold at the end of the longest runs."""
+    folder = Path(env["SIGNOFF_DIR"])
+    sent, owners = model_fit.run_length_record(RUN_LONGEST, RUN_SETTLE)
+    record = folder / "model_run_length_record.txt"
+    record.write_text("".join(f"{bit}\n" for bit in sent))
+    out = folder / "model_run_length.csv"
+    text = run_icarus("model_run_length", ["model/slicer_model.sv", "model/run_length_tb.sv", "rtl/trim_sar.sv"],
+                      [f"+model_params={params_path}", f"+record={record}", f"+out={out}"], env)
+    if f"bits = {len(sent)}" not in text:
+        raise BenchError(f"model run length: the testbench did not read the {len(sent)} bits of {record}")
+    trimmed = dict(re.findall(r"^trimmed_(\d+) = (\d)$", text, re.MULTILINE))
+    rows = model_fit.read_table(out, ("level_na", "bit", "sent", "decoded", "isum", "code"))
+
+    last_one, last_zero = model_fit.run_ends(RUN_LONGEST, RUN_SETTLE)
+    trip, hysteresis = params["comparator_trip"], params["comparator_hysteresis"]
+    results = {}
+    for level in PATTERN_LEVELS:
+        name = f"{level * 1e9:.0f}"
+        if trimmed.get(name) != "1":
+            raise BenchError(f"model run length at {name} nA: trim not done before the record")
+        own = [row for row in rows if abs(row["level_na"] - level * 1e9) < 1e-6]
+        if [int(row["bit"]) for row in own] != list(range(len(sent))):
+            raise BenchError(f"model run length at {name} nA: bits missing in {out}")
+        if [int(row["sent"]) for row in own] != sent:
+            raise BenchError(f"model run length at {name} nA: the testbench sent another record")
+        errors = model_fit.run_errors(sent, [int(row["decoded"]) for row in own], owners)
+        margin = min(own[last_one]["isum"] - (trip - hysteresis), (trip + hysteresis) - own[last_zero]["isum"])
+        results[name] = {"errors": errors, "longest": model_fit.longest_clean_run(errors), "margin": margin,
+                         "code": int(own[0]["code"])}
+
+    with open(folder / "model_run_length_errors.csv", "w") as handle:
+        handle.write("length," + ",".join(f"errors_{name}n" for name in results) + "\n")
+        for length in range(1, RUN_LONGEST + 1):
+            handle.write(f"{length}," + ",".join(str(result["errors"][length]) for result in results.values()) + "\n")
+    return results
+
+
+def measure_run_length(env):
+    folder = Path(env["SIGNOFF_DIR"])
+    (folder / "model_cpu.csv").write_text("run,cpu_s\n")
+    ut = model_fit.thermal_voltage(float(env["SIGNOFF_TEMP"]))
+    params, _ = fit_model(env, ut, drawn_devices())
+    params_path = folder / "model_params.txt"
+    write_parameters(params_path, params, env["SIGNOFF_CORNER"])
+
+    results = model_run_length(env, params_path, params)
+    figures = {f"longest_run_{name}n": result["longest"] for name, result in results.items()}
+    figures["longest_run_tried"] = RUN_LONGEST
+    figures.update({f"run_hold_margin_{name}n_na": result["margin"] * 1e9 for name, result in results.items()})
+    figures.update({f"trim_code_{name}n": result["code"] for name, result in results.items()})
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures["cpu_s"] = usage.ru_utime + usage.ru_stime
+    return figures
+
+
 def main(argv=None):
-    argparse.ArgumentParser(description=__doc__).parse_args(argv)
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--run-length", action="store_true",
+                        help="after the fit, the longest run of equal bits decoded at 20 and 200 nA instead of "
+                             "the transfer and pattern comparison")
+    args = parser.parse_args(argv)
     try:
         env = environment()
-        figures = measure(env)
+        figures = measure_run_length(env) if args.run_length else measure(env)
     except (BenchError, FitError, OSError) as error:
         print(f"model_bench: {error}", file=sys.stderr)
         return 1

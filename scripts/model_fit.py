@@ -397,3 +397,58 @@ def bit_errors(sent, decoded):
     if len(sent) != len(decoded):
         raise FitError(f"{len(decoded)} bits decoded against {len(sent)} sent")
     return sum(1 for a, b in zip(sent, decoded) if b not in (0, 1) or a != b)
+
+
+# RUN LENGTH
+
+def run_length_record(longest, settle):
+    """Bits of the run-length record, first bit first, and the run length each bit counts against.
+
+    settle alternating bits lead in, and then every length from 1 to longest gets a block of a
+    run of ones, settle alternating bits, a run of zeros and settle alternating bits again. Each
+    block is balanced and starts with the tracker settled. The bits after a run count against
+    its length, because the tracker's drift shows there. The lead-in counts against length 1."""
+    if longest < 1:
+        raise FitError("the record needs one run length or more")
+    if settle < 2 or settle % 2:
+        raise FitError(f"{settle} alternating bits do not keep the record balanced")
+    alternating = [1, 0] * (settle // 2)
+    bits = list(alternating)
+    owners = [1] * settle
+    for length in range(1, longest + 1):
+        block = [1] * length + alternating[::-1] + [0] * length + alternating
+        bits += block
+        owners += [length] * len(block)
+    return bits, owners
+
+
+def run_ends(length, settle):
+    """Indices of the last bit of the run of ones and of the run of zeros of one length."""
+    start = settle + (length - 1) * (length + 2 * settle)
+    return start + length - 1, start + 2 * length + settle - 1
+
+
+def run_errors(sent, decoded, owners):
+    """Bit errors counted against each run length, in increasing length."""
+    if len(owners) != len(sent):
+        raise FitError(f"{len(owners)} run lengths against {len(sent)} bits sent")
+    if len(decoded) != len(sent):
+        raise FitError(f"{len(decoded)} bits decoded against {len(sent)} sent")
+    errors = {}
+    for length in sorted(set(owners)):
+        chosen = [index for index, owner in enumerate(owners) if owner == length]
+        errors[length] = bit_errors([sent[index] for index in chosen], [decoded[index] for index in chosen])
+    return errors
+
+
+def longest_clean_run(errors):
+    """Largest run length decoded with no error where every shorter length was also clean."""
+    lengths = sorted(errors)
+    if lengths != list(range(1, len(lengths) + 1)):
+        raise FitError("the run lengths must run from 1 without a gap")
+    longest = 0
+    for length in lengths:
+        if errors[length]:
+            break
+        longest = length
+    return longest

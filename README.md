@@ -76,14 +76,14 @@ The drawn blocks have configurations of their own, each judged on its extracted 
 |---|---|---|---|---|---|---|
 | conveyor | input_node, input voltage at 4 and 200 nA | 650 mV | 542 mV | 577 mV | 481 mV | met |
 | conveyor | copy_error (stretch), I1 against the current into ienv | 5% | 16.3% | 16.1% | 18.6% | printed, missed |
-| normalizer | normalizer_error, against IB (I1 - I2)/(I1 + I2) at I1/I2 = 2.24 and 0.45 | 5% of IB | 6.6% | 7.6% | 11.8% | missed, pending |
+| normalizer | normalizer_error, against IB (I1 - I2)/(I1 + I2) at I1/I2 = 2.24 and 0.45 | 5% of IB | 6.6% | 7.6% | 11.8% | missed, out of reach after three recorded attempts, pending |
 | normalizer | normalizer_spread (stretch), 200 against 20 nA | 1.2 dB | 1.22 dB | 1.31 dB | 1.47 dB | printed, missed |
 
-The conveyor covers 8954 um2 with 357 fF of extracted wiring, and the normalizer 2914 um2 with 210 fF; doc/conveyor_layout.png and doc/normalizer_layout.png show them (made by layout/snapshot.py from the built GDS). The copy error is common to I1 and the I2 transistor, whose drains sit at the same voltage, so it cancels in the normalizer (failure note "Conveyor: the I1 copy runs 11 to 19% high"). The normalizer alone misses its own equation at 200 nA through moderate inversion of its input diodes and at fast through leakage into its output pair; in the chain the source loss at 20 nA works against the first, and the trim takes out the offset part of the second, which is why flatness and decoding hold.
+The conveyor covers 8954 um2 with 357 fF of extracted wiring, and the normalizer 2914 um2 with 210 fF; doc/conveyor_layout.png and doc/normalizer_layout.png show them (made by layout/snapshot.py from the built GDS). The copy error is common to I1 and the I2 transistor, whose drains sit at the same voltage, so it cancels in the normalizer (failure note "Conveyor: the I1 copy runs 11 to 19% high"). The normalizer alone misses its own equation at 200 nA through moderate inversion of its input diodes and at fast through leakage into its output pair. Three attempts are recorded in the failure note "Normalizer: 5% against its own equation missed at 200 nA and at fast", and the only one that meets the row, on the schematic, loses the chain's operating point, so the row stays out of reach and pending with the figures above; in the chain the source loss at 20 nA works against the first, and the trim takes out the offset part of the second, which is why flatness and decoding hold.
 
 The log device's gate (vlog) itself sits at 120 mV (tt), 179 mV (slow) and 45 mV (fast) at 4 nA, because the kit's lv NMOS threshold is that low when fast and hot; the design holds the device's drain instead, which is what keeps it saturated (design review, finding 4). The transfer bench sweeps I1 from a tenth to ten times I2 at 20, 63 and 200 nA with the trim DAC at mid-scale, so its error includes the untrimmed offset of the normalizer and the comparator, and its worst points lie outside the span of the pattern.
 
-How the benches run: decode, offset, power and flatness start from ngspice's operating point at the mean envelope. The logic resets hyst_en to 0, which is also what its bridges give at the operating point, so Newton solves the slicer with the comparator free of its bistable loop, and the hysteresis comes on at the first clock edge after reset. Only startup and conveyor_startup ramp the supply from zero, because start-up is what they show. normalizer_op and comparator_decision at slow and one or two points of the transfer sweep next to the comparator's trip still fall back to a transient operating point, which runs 3 ms there (pending item comparator_dc_convergence). The clock enters the trim logic through its bridge alone and runs only where the logic acts: in decode from about one cycle before the enable to just after the search, in startup from three cycles before the enable, and in power from one cycle before the enable through the averaging window. The trim logic runs as RTL in Icarus through ngspice's d_cosim, with kit sg13g2_buf_1 cells on transistors at its other boundary pins. The offset deck does not run the logic: its control section makes the same successive search (six clock cycles a bit, the same decision rule) by altering the code sources while the transient is stopped, because the clocked logic cost about a minute a sample; decode and startup trim through the logic. All decks use reltol=1e-4, Gear, abstol=1e-15 and chgtol=1e-16, which suit currents of tens of picoamps.
+How the benches run: decode, offset, power and flatness start from ngspice's operating point at the mean envelope. The logic resets hyst_en to 0, which is also what its bridges give at the operating point, so Newton solves the slicer with the comparator free of its bistable loop, and the hysteresis comes on at the first clock edge after reset. Only startup and conveyor_startup ramp the supply from zero, because start-up is what they show. normalizer_op and comparator_decision at slow and one or two points of the transfer sweep next to the comparator's trip still fall back to a transient operating point, which runs 3 ms there: with the hysteresis off, Newton, gmin and source stepping do not converge at those points, and this stays a known limitation of the decks (failure notes "Whole slicer: no DC operating point with the hysteresis on" and "Normalizer: slow operating point lost after extraction"). The clock enters the trim logic through its bridge alone and runs only where the logic acts: in decode from about one cycle before the enable to just after the search, in startup from three cycles before the enable, and in power from one cycle before the enable through the averaging window. The trim logic runs as RTL in Icarus through ngspice's d_cosim, with kit sg13g2_buf_1 cells on transistors at its other boundary pins. The offset deck does not run the logic: its control section makes the same successive search (six clock cycles a bit, the same decision rule) by altering the code sources while the transient is stopped, because the clocked logic cost about a minute a sample; decode and startup trim through the logic. All decks use reltol=1e-4, Gear, abstol=1e-15 and chgtol=1e-16, which suit currents of tens of picoamps.
 
 Each block's shortest benches were also run once outside CI at the crossings of the specification's ranges (doc/crossings.rst).
 
@@ -94,6 +94,7 @@ Each block's shortest benches were also run once outside CI at the crossings of 
     make test       # pytest, then signoff run on every configuration in signoff/, then signoff/pending
     make crossings  # each block's shortest benches at the crossings, outside CI, logs in build/crossings
     make datasheet  # the datasheet's measurements beside the rows, outside CI, logs in build/datasheet
+    make datasheet-doc  # the datasheet's row table and curves, from the last make signoff in build/signoff
 
 The project needs the `signoff` command, which judges every figure against the locked limits in signoff/slicer.limits.toml and the drawn blocks in their own configurations (signoff/conveyor.toml, signoff/normalizer.toml). Only a run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which `make test` prints. It also needs ngspice with d_cosim, Icarus Verilog, Yosys with read_slang, KLayout, OpenROAD and OpenSTA with the OpenROAD flow scripts under FLOW_HOME, and the IHP SG13G2 PDK under PDK_ROOT. CI runs `.ci/run`, which installs pytest, builds the RTL, the synthesis check and the layouts, and calls `make test`.
 
@@ -108,8 +109,8 @@ CI time: 442 s of wall time and 2871 s of CPU time (user plus system of every ch
 | benches | ngspice decks, one for each row group; benches/model holds the model's block sweeps and benches/datasheet the datasheet's measurements |
 | rtl | trim search and its d_cosim wrapper |
 | tb | self-checking testbench of the trim search around the model, Icarus reset test, and the command that runs both |
-| model | real-number SystemVerilog model of the chain and its transfer and pattern testbenches |
+| model | real-number SystemVerilog model of the chain and its transfer, pattern and run-length testbenches |
 | flow | OpenROAD configuration, constraints and run script of the trim logic |
-| scripts, tests | transfer reference, model fitting and the model's command bench, with their tests; tests/faults holds the planted faults |
+| scripts, tests | transfer reference, model fitting and the model's command bench, the datasheet's table and plot generators, with their tests; tests/faults holds the planted faults |
 | signoff | configurations, locked limits copy, pending list; signoff/corners holds the corners that the drawn blocks and the crossing runs share, signoff/crossings the crossing runs |
-| doc | datasheet (in progress), design review table, crossings, design failure notes, layout pictures |
+| doc | datasheet with its generated row table and curves, design review table, crossings, design failure notes, layout pictures |
