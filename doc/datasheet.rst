@@ -40,6 +40,12 @@ Specification rows
 The rows that are printed but missed are stretch rows, except normalizer_error, which is open
 (see Known limitations below).
 
+The sections below that come from benches/datasheet (hysteresis, output conductance,
+compliance, supply current, hot leakage, noise and recovery) were run with ``signoff sim
+signoff/datasheet/datasheet.toml``, the runs that ``make datasheet`` makes, on the decks of
+commit 41dceff, whose circuits, layouts, model and decks are those of commit 3721aa4. Each
+section names its deck, and the blocks are simulated as in the rows unless it says otherwise.
+
 Trim sequence
 -------------
 
@@ -89,8 +95,8 @@ normalizer input diodes (PMOS)  0.806 / 0.962  0.812 / 0.963  0.796 / 0.963
 normalizer output pair (PMOS)   0.811 / 0.984  0.822 / 0.988  0.780 / 0.965
 =============================== ============== ============== ==============
 
-Source: the model command bench (scripts/model_bench.py), one run at each corner while it was
-built. The NMOS devices leave weak inversion above a few tens of nA at their drawn size
+Source: the model command bench (scripts/model_bench.py) in the clean-clone .ci/run of commit
+3721aa4, at each corner. The NMOS devices leave weak inversion above a few tens of nA at their drawn size
 (kappa falls from 0.80 at 4 nA to about 0.45 at 200 nA), so the model uses an EKV law for
 the log conversion.
 
@@ -209,7 +215,8 @@ the real-number model, because the transistor decks are too slow for such record
 trim search each level gets one record: 16 alternating bits, then for every N from 1 to 64 a
 run of N ones, 16 alternating bits, N zeros and 16 alternating bits (model/run_length_tb.sv,
 ``signoff sim signoff/datasheet/datasheet.toml run_length --corner CORNER``, parameters fitted
-at that corner from the same netlists as the rows, conveyor and normalizer extracted).
+at that corner from the same netlists as the rows, conveyor and normalizer extracted). The runs
+were made on 2026-12-22 on the circuits and model of commit 3721aa4.
 
 ====== ================ ================= ==========================================
 Corner 20 nA            200 nA            Comparator margin at the end of 64 bits
@@ -245,12 +252,53 @@ from the flatness bench at each corner (transistors).
 The 64-bit pattern 0xF2C8A5A500FF0D37 through the model at tt after its trim search, at 20 and
 200 nA, with isum and data sampled at mid-bit.
 
-scripts/plot_datasheet.py generated all three from the output of PLOTRUN.
+scripts/plot_datasheet.py generated all three from the output (build/signoff/slicer) of the
+clean-clone .ci/run of commit 3721aa4.
 
-Drawn blocks
-------------
+Drawn blocks and well ties
+--------------------------
 
-The conveyor covers 8954 um2 and the normalizer 2914 um2 (signoff's area figures of the last
-clean-clone CI run). Each PMOS pair sits in its own n-well. The normalizer's input diodes
-have their well at vdd, which is their source, and the output pair's well is tied to the tail
-node, its common source. The conveyor's input cascode has its well at vdd.
+The conveyor covers 8954 um2 and the normalizer 2914 um2 (signoff's area figures in the
+clean-clone .ci/run of commit 3721aa4, with 357 fF and 210 fF of extracted wiring). The other
+blocks are not drawn yet. Every PMOS pair has its well tied as below in the schematics. In the
+conveyor's and normalizer's layouts each pair sits in its own n-well, and both layouts pass
+LVS against their schematics in every CI run.
+
+================ ================================= ================= =========================
+Block            Pair                              Well              Why
+================ ================================= ================= =========================
+normalizer       input diodes Q1, Q2               vdd (source)      no body effect
+normalizer       output pair Q3, Q4                tail              translinear loop sees
+                                                                     one kappa, no body effect
+conveyor         regulation amplifier XPX, XPR     reg_tail          common source
+conveyor         hold amplifier XQA, XQB           hold_tail         common source
+conveyor         reference diodes XPD              input_ref         top source of the stack
+conveyor         hold output mirror XQP, XQO       vdd (source)
+conveyor         input cascode XMC (single)        vdd               no well leakage at ienv
+tracker          input pair XPA, XPB               tail              common source
+tracker          output mirror XPM, XPO            vdd (source)
+comparator       followers XM6, XM9                own source        replica matches follower
+comparator       NMOS follower copy XM10, XM11     vdd (source)
+bias, trim DAC   unit stacks and cascodes          vdd
+================ ================================= ================= =========================
+
+Known limitations
+-----------------
+
+- The normalizer alone misses its own equation (row normalizer_error, 5% of IB) on its
+  extracted layout, by moderate inversion of its input diodes at 200 nA and by leakage and gate
+  tunnelling into its output pair at fast. Three attempts are recorded in the failure note
+  "Normalizer: 5% against its own equation missed at 200 nA and at fast". The only one that
+  meets the row does so on the schematic and loses the chain's DC operating point, so the
+  normalizer stays as drawn and the row stays open. In the chain the trim takes out the offset
+  part of the error, and flatness and decoding hold at every corner.
+- The I1 copy runs 16 to 19% above the envelope (stretch row copy_error). The error is common
+  to I1 and I2 and cancels in the normalizer.
+- Flatness from 20 to 600 nA (stretch) is missed at fast, and the transfer against the ideal
+  equation (stretch) is missed at every corner, over a sweep wider than the pattern's span.
+- With the hysteresis off, ngspice finds no DC operating point at slow in the normalizer_op
+  and comparator_decision decks and at one or two points of the transfer sweep next to the
+  comparator's trip. Those decks start from a 3 ms transient operating point instead.
+- The tracker's own offset is not trimmed, because the tie holds vmean on vlog during the
+  search. At fast and 20 nA the model loses the 13th bit of a run of ones (see Longest run of
+  equal bits).

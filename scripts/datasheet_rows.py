@@ -24,7 +24,7 @@ TRANSISTORS = "transistors"
 SOURCES = {
     "model_agreement": "model against transistors",
     "model_pattern": "model",
-    "tracker_tau": "tracker schematic, fitted by the model bench",
+    "tracker_tau": "transistors, fitted by the model bench",
     "logic_bench": "RTL around the model (Icarus)",
     "logic_reset": "RTL (Icarus)",
     "flow_routing": "routed trim logic",
@@ -43,10 +43,17 @@ class TableError(Exception):
 
 def load_rows(config):
     """Rows of a configuration and of the files it includes, in their order."""
+    if not config.is_file():
+        raise TableError(f"missing {config}")
     data = tomllib.loads(config.read_text())
     rows = []
-    if "include" in data:
-        rows += load_rows(config.parent / Path(data["include"]).name)
+    includes = data.get("include", [])
+    for include in [includes] if isinstance(includes, str) else includes:
+        # Includes name paths from the project's root; a test's configurations sit side by side.
+        path = Path(include) if Path(include).is_file() else config.parent / Path(include).name
+        if not path.is_file():
+            raise TableError(f"{config} includes {include}, which is missing")
+        rows += load_rows(path)
     rows += data.get("spec", [])
     return rows
 

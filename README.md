@@ -35,7 +35,7 @@ The conveyor holds the input node still and passes the envelope into a log devic
 
 ## Results
 
-All figures below come from clean-clone runs of `.ci/run` on 2026-12-22 (commits 41dceff and c5cb242, which share every deck), with the kit's corner models: tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C, passives wcs) and fast (ff, 1.32 V, 70 C, passives bcs). The conveyor and the normalizer are simulated from their extracted layouts (capacitance only) and every other block from its schematic, in every deck that contains them. The model rows compare the real-number model, whose parameters come from block sweeps at the same corner, with those netlists. The logic and flow rows come from Icarus and from the OpenROAD flow of the trim logic. Rows that are missed or not yet built are listed in signoff/pending.
+All figures below come from the clean-clone run of `.ci/run` on 2026-12-22 on commit 3721aa4, with the kit's corner models: tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C, passives wcs) and fast (ff, 1.32 V, 70 C, passives bcs). The conveyor and the normalizer are simulated from their extracted layouts (capacitance only) and every other block from its schematic, in every deck that contains them. The model rows compare the real-number model, whose parameters come from block sweeps at the same corner, with those netlists. The logic and flow rows come from Icarus and from the OpenROAD flow of the trim logic. Rows that are missed or not yet built are listed in signoff/pending.
 
 | Row | Limit | tt | slow | fast | Source | Status |
 |---|---|---|---|---|---|---|
@@ -53,7 +53,7 @@ All figures below come from clean-clone runs of `.ci/run` on 2026-12-22 (commits
 | tracker_stability | 45 deg min | 89.2 | 89.1 | 93.4 | drawn blocks extracted | met |
 | comparator_stability at 0.5 and 10 nA | 45 deg min | 77.8, 83.3 | 74.7, 82.9 | 86.6, 98.0 | normalizer extracted | met |
 | vlog_floor, log device drain at 4 nA (own row) | 150 mV min | 196 mV | 181 mV | 197 mV | drawn blocks extracted | met |
-| hold_stability, worst of 4 and 200 nA, tie open and closed (own row) | 45 deg min | 57.1 | 58.6 | 71.8 | drawn blocks extracted | met |
+| hold_stability, worst of 4 and 200 nA, tie open and closed (own row) | 45 deg min | 57.1 | 58.5 | 71.8 | drawn blocks extracted | met |
 | conveyor_startup at 600 nA (own row) | 1.8 ms | 1.24 ms | 1.60 ms | 0.76 ms | drawn blocks extracted | met |
 | tail_margin at 0.8 IB (own row) | 100 mV min | | 117.2 mV | | normalizer extracted | met |
 | decision_headroom (own row) | 100 mV min | | 173.5 mV | | normalizer extracted | met |
@@ -67,6 +67,7 @@ All figures below come from clean-clone runs of `.ci/run` on 2026-12-22 (commits
 | flow_routing, router violations | 0 | 0 | | | routed trim logic | met |
 | flow setup and hold slack, slow Liberty, 5% derate | 0 ns min | | 31248 ns, 0.276 ns | | routed trim logic | met |
 | flow setup and hold slack, fast Liberty, 5% derate | 0 ns min | | | 31249 ns, 0.117 ns | routed trim logic | met |
+| tracker_tau (own row), tracker time constant fitted by the model bench | 1.5 to 2.5 ms | 2.05 ms | 2.17 ms | 2.27 ms | drawn blocks extracted, fitted | met |
 | logic_power (own row), routed gates at typical with the clock running | 0.8 uW | 0.088 uW | | | routed trim logic, OpenSTA | met |
 | goal: power plus logic_power | 0.8 uW | 0.71 uW | | | | met |
 
@@ -87,6 +88,10 @@ How the benches run: decode, offset, power and flatness start from ngspice's ope
 
 Each block's shortest benches were also run once outside CI at the crossings of the specification's ranges (doc/crossings.rst).
 
+Planted faults, each a patch in tests/faults that signoff applies to a copy of the project, must each fail their check: conveyor_small_bypass (hold_stability), trim_wrong_sign (logic_bench), tracker_short_tail (tracker_tau, the tracker's tail stack shortened so that its time constant halves) and, in the normalizer's own configuration, a crossed output pair that LVS must catch. All were caught in the run above.
+
+The datasheet (doc/datasheet.rst) gives every row at each corner in a table that scripts/datasheet_rows.py generates from a whole run, with the measurements beside the rows and the curves that scripts/plot_datasheet.py draws.
+
 ## Running it
 
     make layout     # the drawn blocks' GDS in build/layout, from their KLayout scripts
@@ -98,7 +103,7 @@ Each block's shortest benches were also run once outside CI at the crossings of 
 
 The project needs the `signoff` command, which judges every figure against the locked limits in signoff/slicer.limits.toml and the drawn blocks in their own configurations (signoff/conveyor.toml, signoff/normalizer.toml). Only a run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which `make test` prints. It also needs ngspice with d_cosim, Icarus Verilog, Yosys with read_slang, KLayout, OpenROAD and OpenSTA with the OpenROAD flow scripts under FLOW_HOME, and the IHP SG13G2 PDK under PDK_ROOT. CI runs `.ci/run`, which installs pytest, builds the RTL, the synthesis check and the layouts, and calls `make test`.
 
-CI time: 442 s of wall time and 2871 s of CPU time (user plus system of every child process) on 8 cores, printed by `.ci/run` in a clean clone with an empty HOME on 2026-12-22 on commit c5cb242; it ended with signoff/slicer.toml at SIGNOFF PASS, signoff/normalizer.toml at SIGNOFF OPEN (normalizer_error, listed in signoff/pending) and exit status 0. The tables above come from the same decks in the run before it (commit 41dceff), whose only failure was the goal's figure names. CPU time varies by about a fifth from run to run on this machine. The budget is 5,000 core-seconds, so that a 2-core machine also finishes within 120 minutes. In separate runs on this machine the offset deck's 20 mismatch samples took about 780 core-seconds and one decode run about 100, the model bench about 125 at tt, and the flow about 60.
+CI time: 643 s of wall time and 3844 s of CPU time (user plus system of every child process) on 8 cores, printed by `.ci/run` in a clean clone with an empty HOME on 2026-12-22 on commit 3721aa4; it ended with signoff/slicer.toml and signoff/conveyor.toml at SIGNOFF PASS, signoff/normalizer.toml at SIGNOFF OPEN (normalizer_error, listed in signoff/pending) and exit status 0. CPU time varies by about a fifth from run to run on this machine. The budget is 5,000 core-seconds, so that a 2-core machine also finishes within 120 minutes. In separate runs on this machine the offset deck's 20 mismatch samples took about 780 core-seconds and one decode run about 100, the model bench about 125 at tt, and the flow about 60. The slicer's faults check took 118 s of wall time in that run, against 9 s in a run before the tracker fault was added, so nearly all of it is the tracker fault's three model runs.
 
 ## Layout of the repository
 
