@@ -213,7 +213,7 @@ During a long run of equal bits the tracker follows vlog toward the present leve
 input of the comparator shrinks toward the tracker's offset. We measured the longest run with
 the real-number model, because the transistor decks are too slow for such records. After the
 trim search each level gets one record: 16 alternating bits, then for every N from 1 to 64 a
-run of N ones, 16 alternating bits, N zeros and 16 alternating bits (model/run_length_tb.sv,
+run of N ones, 16 alternating bits, N zeros and 16 alternating bits (model/record_tb.sv,
 ``signoff sim signoff/datasheet/datasheet.toml run_length --corner CORNER``, parameters fitted
 at that corner from the same netlists as the rows, conveyor and normalizer extracted). The runs
 were made on 2026-12-22 on the circuits and model of commit 3721aa4.

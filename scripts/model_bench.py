@@ -212,27 +212,39 @@ def model_transfer(env, transistor, params_path):
     return [(row["level"], row["i1"], row["i2"], row["isum"]) for row in model]
 
 
-def model_pattern(env, params_path):
+def model_record(env, params_path, name, sent):
+    """Sends a bit record through the model after its trim search, at both levels, and returns
+    the testbench's samples at mid-bit for each level, checked against the record."""
     folder = Path(env["SIGNOFF_DIR"])
-    out = folder / "model_pattern.csv"
-    text = run_icarus("model_pattern", ["model/slicer_model.sv", "model/pattern_tb.sv", "rtl/trim_sar.sv"],
-                      [f"+model_params={params_path}", f"+pattern={PATTERN:016X}", f"+out={out}"], env)
+    record = folder / f"{name}_record.txt"
+    record.write_text("".join(f"{bit}\n" for bit in sent))
+    out = folder / f"{name}.csv"
+    text = run_icarus(name, ["model/slicer_model.sv", "model/record_tb.sv", "rtl/trim_sar.sv"],
+                      [f"+model_params={params_path}", f"+record={record}", f"+out={out}"], env)
+    if f"bits = {len(sent)}" not in text:
+        raise BenchError(f"{name}: the testbench did not read the {len(sent)} bits of {record}")
     trimmed = dict(re.findall(r"^trimmed_(\d+) = (\d)$", text, re.MULTILINE))
     rows = model_fit.read_table(out, ("level_na", "bit", "sent", "decoded", "isum", "code"))
-    sent = model_fit.pattern_bits(PATTERN, PATTERN_BITS)
-    errors = {}
-    codes = {}
+
+    samples = {}
     for level in PATTERN_LEVELS:
-        name = f"{level * 1e9:.0f}"
-        if trimmed.get(name) != "1":
-            raise BenchError(f"model pattern at {name} nA: trim not done before the pattern")
+        level_name = f"{level * 1e9:.0f}"
+        if trimmed.get(level_name) != "1":
+            raise BenchError(f"{name} at {level_name} nA: trim not done before the record")
         own = [row for row in rows if abs(row["level_na"] - level * 1e9) < 1e-6]
-        if [int(row["bit"]) for row in own] != list(range(PATTERN_BITS)):
-            raise BenchError(f"model pattern at {name} nA: bits missing in {out}")
+        if [int(row["bit"]) for row in own] != list(range(len(sent))):
+            raise BenchError(f"{name} at {level_name} nA: bits missing in {out}")
         if [int(row["sent"]) for row in own] != sent:
-            raise BenchError(f"model pattern at {name} nA: the bench sent another pattern")
-        errors[name] = model_fit.bit_errors(sent, [int(row["decoded"]) for row in own])
-        codes[name] = int(own[0]["code"])
+            raise BenchError(f"{name} at {level_name} nA: the testbench sent another record")
+        samples[level_name] = own
+    return samples
+
+
+def model_pattern(env, params_path):
+    sent = model_fit.pattern_bits(PATTERN, PATTERN_BITS)
+    samples = model_record(env, params_path, "model_pattern", sent)
+    errors = {name: model_fit.bit_errors(sent, [int(row["decoded"]) for row in own]) for name, own in samples.items()}
+    codes = {name: int(own[0]["code"]) for name, own in samples.items()}
     return errors, codes
 
 
@@ -346,28 +358,12 @@ def model_run_length(env, params_path, params):
     stays past the releasing threshold at the end of the longest runs."""
     folder = Path(env["SIGNOFF_DIR"])
     sent, owners = model_fit.run_length_record(RUN_LONGEST, RUN_SETTLE)
-    record = folder / "model_run_length_record.txt"
-    record.write_text("".join(f"{bit}\n" for bit in sent))
-    out = folder / "model_run_length.csv"
-    text = run_icarus("model_run_length", ["model/slicer_model.sv", "model/run_length_tb.sv", "rtl/trim_sar.sv"],
-                      [f"+model_params={params_path}", f"+record={record}", f"+out={out}"], env)
-    if f"bits = {len(sent)}" not in text:
-        raise BenchError(f"model run length: the testbench did not read the {len(sent)} bits of {record}")
-    trimmed = dict(re.findall(r"^trimmed_(\d+) = (\d)$", text, re.MULTILINE))
-    rows = model_fit.read_table(out, ("level_na", "bit", "sent", "decoded", "isum", "code"))
+    samples = model_record(env, params_path, "model_run_length", sent)
 
     last_one, last_zero = model_fit.run_ends(RUN_LONGEST, RUN_SETTLE)
     trip, hysteresis = params["comparator_trip"], params["comparator_hysteresis"]
     results = {}
-    for level in PATTERN_LEVELS:
-        name = f"{level * 1e9:.0f}"
-        if trimmed.get(name) != "1":
-            raise BenchError(f"model run length at {name} nA: trim not done before the record")
-        own = [row for row in rows if abs(row["level_na"] - level * 1e9) < 1e-6]
-        if [int(row["bit"]) for row in own] != list(range(len(sent))):
-            raise BenchError(f"model run length at {name} nA: bits missing in {out}")
-        if [int(row["sent"]) for row in own] != sent:
-            raise BenchError(f"model run length at {name} nA: the testbench sent another record")
+    for name, own in samples.items():
         errors = model_fit.run_errors(sent, [int(row["decoded"]) for row in own], owners)
         margin = min(own[last_one]["isum"] - (trip - hysteresis), (trip + hysteresis) - own[last_zero]["isum"])
         results[name] = {"errors": errors, "longest": model_fit.longest_clean_run(errors), "margin": margin,

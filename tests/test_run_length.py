@@ -101,8 +101,8 @@ def test_longest_clean_run_needs_every_length():
 def run_testbench(tmp_path, record):
     for tool in ("iverilog", "vvp"):
         assert shutil.which(tool), f"{tool} is not installed"
-    binary = tmp_path / "run_length.vvp"
-    sources = [str(ROOT / source) for source in ("model/slicer_model.sv", "model/run_length_tb.sv", "rtl/trim_sar.sv")]
+    binary = tmp_path / "record.vvp"
+    sources = [str(ROOT / source) for source in ("model/slicer_model.sv", "model/record_tb.sv", "rtl/trim_sar.sv")]
     build = subprocess.run(["iverilog", "-g2012", "-o", str(binary)] + sources, capture_output=True, text=True)
     assert build.returncode == 0, build.stdout + build.stderr
     out = tmp_path / "out.csv"
