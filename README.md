@@ -114,7 +114,7 @@ CI time: 643 s of wall time and 3844 s of CPU time (user plus system of every ch
 | benches | ngspice decks, one for each row group; benches/model holds the model's block sweeps and benches/datasheet the datasheet's measurements |
 | rtl | trim search and its d_cosim wrapper |
 | tb | self-checking testbench of the trim search around the model, Icarus reset test, and the command that runs both |
-| model | real-number SystemVerilog model of the chain and its transfer, pattern and run-length testbenches |
+| model | real-number SystemVerilog model of the chain, its transfer testbench and the record testbench that sends the 64-bit pattern and the run-length records |
 | flow | OpenROAD configuration, constraints and run script of the trim logic |
 | scripts, tests | transfer reference, model fitting and the model's command bench, the datasheet's table and plot generators, with their tests; tests/faults holds the planted faults |
 | signoff | configurations, locked limits copy, pending list; signoff/corners holds the corners that the drawn blocks and the crossing runs share, signoff/crossings the crossing runs |
