@@ -103,7 +103,7 @@ The datasheet (doc/datasheet.rst) gives every row at each corner in a table that
 
 The project needs the `signoff` command, which judges every figure against the locked limits in signoff/slicer.limits.toml and the drawn blocks in their own configurations (signoff/conveyor.toml, signoff/normalizer.toml). Only a run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which `make test` prints. It also needs ngspice with d_cosim, Icarus Verilog, Yosys with read_slang, KLayout, OpenROAD and OpenSTA with the OpenROAD flow scripts under FLOW_HOME, and the IHP SG13G2 PDK under PDK_ROOT. CI runs `.ci/run`, which installs pytest, builds the RTL, the synthesis check and the layouts, and calls `make test`.
 
-CI time: 643 s of wall time and 3844 s of CPU time (user plus system of every child process) on 8 cores, printed by `.ci/run` in a clean clone with an empty HOME on 2026-12-22 on commit 3721aa4; it ended with signoff/slicer.toml and signoff/conveyor.toml at SIGNOFF PASS, signoff/normalizer.toml at SIGNOFF OPEN (normalizer_error, listed in signoff/pending) and exit status 0. CPU time varies by about a fifth from run to run on this machine. The budget is 5,000 core-seconds, so that a 2-core machine also finishes within 120 minutes. In separate runs on this machine the offset deck's 20 mismatch samples took about 780 core-seconds and one decode run about 100, the model bench about 125 at tt, and the flow about 60. The slicer's faults check took 118 s of wall time in that run, against 9 s in a run before the tracker fault was added, so nearly all of it is the tracker fault's three model runs.
+CI time: 649 s of wall time and 3846 s of CPU time (user plus system of every child process) on 8 cores, printed by `.ci/run` in a clean clone with an empty HOME on 2026-12-22 on commit 7c52b81, whose figures equal those of the run on commit 3721aa4 that the tables give; it ended with signoff/slicer.toml and signoff/conveyor.toml at SIGNOFF PASS, signoff/normalizer.toml at SIGNOFF OPEN (normalizer_error, listed in signoff/pending) and exit status 0. CPU time varies by about a fifth from run to run on this machine. The budget is 5,000 core-seconds, so that a 2-core machine also finishes within 120 minutes. In separate runs on this machine the offset deck's 20 mismatch samples took about 780 core-seconds and one decode run about 100, the model bench about 125 at tt, and the flow about 60. The slicer's faults check took 132 s of wall time in that run, against 9 s in a run before the tracker fault was added, so nearly all of it is the tracker fault's three model runs.
 
 ## Layout of the repository
 
