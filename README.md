@@ -88,7 +88,7 @@ How the benches run: decode, offset, power and flatness start from ngspice's ope
 
 Each block's shortest benches were also run once outside CI at the crossings of the specification's ranges (doc/crossings.rst).
 
-Planted faults, each a patch in tests/faults that signoff applies to a copy of the project, must each fail their check: conveyor_small_bypass (hold_stability), trim_wrong_sign (logic_bench), tracker_short_tail (tracker_tau, the tracker's tail stack shortened so that its time constant halves) and, in the normalizer's own configuration, a crossed output pair that LVS must catch. All were caught in the run above.
+Planted faults, each a patch in tests/faults that signoff applies to a copy of the project, must each fail their check: conveyor_small_bypass (hold_stability), trim_wrong_sign (logic_bench), tracker_short_tail (tracker_tau, the tracker's tail stack shortened so that its time constant halves) and, in the normalizer's own configuration, a crossed output pair that LVS must catch. All four were caught in the clean-clone runs on commits 3721aa4 and 7c52b81.
 
 The datasheet (doc/datasheet.rst) gives every row at each corner in a table that scripts/datasheet_rows.py generates from a whole run, with the measurements beside the rows and the curves that scripts/plot_datasheet.py draws.
 
