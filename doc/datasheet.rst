@@ -298,7 +298,9 @@ Known limitations
   equation (stretch) is missed at every corner, over a sweep wider than the pattern's span.
 - With the hysteresis off, ngspice finds no DC operating point at slow in the normalizer_op
   and comparator_decision decks and at one or two points of the transfer sweep next to the
-  comparator's trip. Those decks start from a 3 ms transient operating point instead.
+  comparator's trip. Those decks start from a 3 ms transient operating point instead. One
+  of the 20 mismatch samples of the offset deck also starts from ngspice's 10 us transient
+  operating point.
 - The tracker's own offset is not trimmed, because the tie holds vmean on vlog during the
   search. At fast and 20 nA the model loses the 13th bit of a run of ones (see Longest run of
   equal bits).

@@ -50,6 +50,17 @@ def device_size(netlist, instance):
 
 # FILES
 
+def numbers(path, number, cells):
+    """The cells of one line as finite floats."""
+    try:
+        values = [float(cell) for cell in cells]
+    except ValueError as error:
+        raise FitError(f"{path}:{number}: {error}") from error
+    if not all(math.isfinite(value) for value in values):
+        raise FitError(f"{path}:{number}: value is not finite")
+    return values
+
+
 def read_table(path, columns):
     """Rows of a CSV file with the given header, as floats."""
     try:
@@ -65,13 +76,7 @@ def read_table(path, columns):
             continue
         if len(row) != len(columns):
             raise FitError(f"{path}:{number}: expected {len(columns)} fields, found {len(row)}")
-        try:
-            values = [float(cell) for cell in row]
-        except ValueError as error:
-            raise FitError(f"{path}:{number}: {error}") from error
-        if not all(math.isfinite(value) for value in values):
-            raise FitError(f"{path}:{number}: value is not finite")
-        table.append(dict(zip(columns, values)))
+        table.append(dict(zip(columns, numbers(path, number, row))))
     if not table:
         raise FitError(f"{path}: no rows")
     return table
@@ -93,12 +98,7 @@ def read_wrdata(path, traces):
     for number, fields in enumerate(lines, start=1):
         if len(fields) != width:
             raise FitError(f"{path}:{number}: expected {width} fields, found {len(fields)}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError as error:
-            raise FitError(f"{path}:{number}: {error}") from error
-        if not all(math.isfinite(value) for value in values):
-            raise FitError(f"{path}:{number}: value is not finite")
+        values = numbers(path, number, fields)
         scale.append(values[0])
         for trace in range(traces):
             columns[trace].append(values[2 * trace + 1])
@@ -404,10 +404,11 @@ def bit_errors(sent, decoded):
 def run_length_record(longest, settle):
     """Bits of the run-length record, first bit first, and the run length each bit counts against.
 
-    settle alternating bits lead in, and then every length from 1 to longest gets a block of a
-    run of ones, settle alternating bits, a run of zeros and settle alternating bits again. Each
-    block is balanced and starts with the tracker settled. The bits after a run count against
-    its length, because the tracker's drift shows there. The lead-in counts against length 1."""
+    The record opens with settle alternating bits, and then every length from 1 to longest gets a
+    block of a run of ones, settle alternating bits, a run of zeros and settle alternating bits
+    again. Each block is balanced and starts with the tracker settled. The bits after a run count
+    against its length, because the tracker's drift shows there. The opening bits count against
+    length 1."""
     if longest < 1:
         raise FitError("the record needs one run length or more")
     if settle < 2 or settle % 2:

@@ -2,9 +2,11 @@
 """Ideal translinear reference for the normalizer transfer, IB (I1 - I2) / (I1 + I2)."""
 
 import argparse
-import csv
-import math
 import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from model_fit import FitError, read_table  # noqa: E402
 
 COLUMNS = ("level", "i1", "i2", "isum", "ib")
 
@@ -19,33 +21,12 @@ def ideal_output(i1, i2, ib):
 
 def read_sweep(path):
     try:
-        with open(path, newline="") as handle:
-            rows = list(csv.reader(handle))
-    except OSError as error:
-        raise SweepError(f"cannot read sweep file {path}: {error.strerror}") from error
-
-    if not rows or tuple(cell.strip() for cell in rows[0]) != COLUMNS:
-        raise SweepError(f"{path}: header must be {','.join(COLUMNS)}")
-
-    points = []
-    for number, row in enumerate(rows[1:], start=2):
-        if not row:
-            continue
-        if len(row) != len(COLUMNS):
-            raise SweepError(f"{path}:{number}: expected {len(COLUMNS)} fields, found {len(row)}")
-        try:
-            values = [float(cell) for cell in row]
-        except ValueError as error:
-            raise SweepError(f"{path}:{number}: {error}") from error
-        if not all(math.isfinite(value) for value in values):
-            raise SweepError(f"{path}:{number}: value is not finite")
-        level, i1, i2, isum, ib = values
-        if i1 <= 0 or i2 <= 0 or ib <= 0:
-            raise SweepError(f"{path}:{number}: I1, I2 and IB must be positive")
-        points.append(dict(zip(COLUMNS, values)))
-
-    if not points:
-        raise SweepError(f"{path}: no sweep points")
+        points = read_table(path, COLUMNS)
+    except FitError as error:
+        raise SweepError(f"sweep file: {error}") from error
+    for number, point in enumerate(points, start=2):
+        if point["i1"] <= 0 or point["i2"] <= 0 or point["ib"] <= 0:
+            raise SweepError(f"{path}: point {number - 1}: I1, I2 and IB must be positive")
     return points
 
 

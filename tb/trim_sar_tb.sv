@@ -253,21 +253,15 @@ module trim_sar_tb;
         analyse(name, best, 1'b0);
     endtask
 
-    task automatic run_reset(input string name, input real offset_pct);
-        int best;
+    // RESET AND RELEASE
+    // Asserts rst_n between clock edges, then checks the reset state, the hysteresis at the first
+    // edge after release and the idle state with the code at mid-scale.
+    task automatic reset_and_release(input string name);
         string previous;
         bit held;
         bit idle;
         logic hyst_before;
 
-        itest = offset_pct / 100.0 * IB;
-        find_best(best);
-
-        // reset between two clock edges in the middle of the search
-        @(negedge clk);
-        trim_en = 1'b1;
-        repeat (44) @(negedge clk);
-        #(PERIOD / 4);
         previous = outputs();
         rst_n = 1'b0;
         #1;
@@ -290,9 +284,24 @@ module trim_sar_tb;
         idle = 1'b1;
         repeat (IDLE_CYCLES) begin
             @(negedge clk);
-            idle &= hyst_en === 1'b1 && tie === 1'b0 && trim_done === 1'b0;
+            idle &= hyst_en === 1'b1 && tie === 1'b0 && trim_done === 1'b0 && d === 5'b0;
         end
         check({name, ".idle"}, idle, outputs());
+    endtask
+
+    task automatic run_reset(input string name, input real offset_pct);
+        int best;
+        string previous;
+
+        itest = offset_pct / 100.0 * IB;
+        find_best(best);
+
+        // reset between two clock edges in the middle of the search
+        @(negedge clk);
+        trim_en = 1'b1;
+        repeat (44) @(negedge clk);
+        #(PERIOD / 4);
+        reset_and_release(name);
 
         enable_and_observe();
         analyse({name, ".search"}, best, 1'b0);
@@ -310,33 +319,9 @@ module trim_sar_tb;
 
     // SEQUENCE
     initial begin
-        bit held;
-        bit idle;
-        logic hyst_before;
-
         // power-on reset, asserted before the first clock edge
         #1;
-        rst_n = 1'b0;
-        #1;
-        check("power_on.reset_async", at_reset(), outputs());
-        held = 1'b1;
-        repeat (2) begin
-            @(negedge clk);
-            held &= at_reset();
-        end
-        check("power_on.reset_held", held, outputs());
-
-        rst_n = 1'b1;
-        hyst_before = hyst_en;
-        @(negedge clk);
-        check("power_on.hyst_first_edge", hyst_before === 1'b0 && hyst_en === 1'b1,
-              $sformatf("hyst_en %b before the first edge, %b after it", hyst_before, hyst_en));
-        idle = 1'b1;
-        repeat (IDLE_CYCLES) begin
-            @(negedge clk);
-            idle &= hyst_en === 1'b1 && tie === 1'b0 && trim_done === 1'b0 && d === 5'b0;
-        end
-        check("power_on.idle", idle, outputs());
+        reset_and_release("power_on");
 
         // offsets across the trim range, its ends and past them
         run_offset("offset_m30", -30.0, 1'b0);

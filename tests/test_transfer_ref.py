@@ -61,7 +61,7 @@ def test_worst_in_either_order(name):
 def test_missing_file_fails(tmp_path):
     result = run(tmp_path / "absent.csv")
     assert result.returncode != 0
-    assert "cannot read sweep file" in result.stderr
+    assert "sweep file: cannot read" in result.stderr
     assert result.stdout == ""
 
 
@@ -82,4 +82,4 @@ def test_empty_sweep_fails(tmp_path):
     path.write_text("level,i1,i2,isum,ib\n")
     result = run(path)
     assert result.returncode != 0
-    assert "no sweep points" in result.stderr
+    assert "sweep file:" in result.stderr and "no rows" in result.stderr

@@ -84,7 +84,7 @@ The conveyor covers 8954 um2 with 357 fF of extracted wiring, and the normalizer
 
 The log device's gate (vlog) itself sits at 120 mV (tt), 179 mV (slow) and 45 mV (fast) at 4 nA, because the kit's lv NMOS threshold is that low when fast and hot; the design holds the device's drain instead, which is what keeps it saturated (design review, finding 4). The transfer bench sweeps I1 from a tenth to ten times I2 at 20, 63 and 200 nA with the trim DAC at mid-scale, so its error includes the untrimmed offset of the normalizer and the comparator, and its worst points lie outside the span of the pattern.
 
-How the benches run: decode, offset, power and flatness start from ngspice's operating point at the mean envelope. The logic resets hyst_en to 0, which is also what its bridges give at the operating point, so Newton solves the slicer with the comparator free of its bistable loop, and the hysteresis comes on at the first clock edge after reset. Only startup and conveyor_startup ramp the supply from zero, because start-up is what they show. normalizer_op and comparator_decision at slow and one or two points of the transfer sweep next to the comparator's trip still fall back to a transient operating point, which runs 3 ms there: with the hysteresis off, Newton, gmin and source stepping do not converge at those points, and this stays a known limitation of the decks (failure notes "Whole slicer: no DC operating point with the hysteresis on" and "Normalizer: slow operating point lost after extraction"). The clock enters the trim logic through its bridge alone and runs only where the logic acts: in decode from about one cycle before the enable to just after the search, in startup from three cycles before the enable, and in power from one cycle before the enable through the averaging window. The trim logic runs as RTL in Icarus through ngspice's d_cosim, with kit sg13g2_buf_1 cells on transistors at its other boundary pins. The offset deck does not run the logic: its control section makes the same successive search (six clock cycles a bit, the same decision rule) by altering the code sources while the transient is stopped, because the clocked logic cost about a minute a sample; decode and startup trim through the logic. All decks use reltol=1e-4, Gear, abstol=1e-15 and chgtol=1e-16, which suit currents of tens of picoamps.
+How the benches run: decode, offset, power and flatness start from ngspice's operating point at the mean envelope. The logic resets hyst_en to 0, which is also what its bridges give at the operating point, so Newton solves the slicer with the comparator free of its bistable loop, and the hysteresis comes on at the first clock edge after reset. Only startup and conveyor_startup ramp the supply from zero, because start-up is what they show. normalizer_op and comparator_decision at slow and one or two points of the transfer sweep next to the comparator's trip still fall back to a transient operating point, which runs 3 ms there: with the hysteresis off, Newton, gmin and source stepping do not converge at those points, and this stays a known limitation of the decks. One of the offset deck's 20 mismatch samples (sample 5 in the clean-clone run on commit 7c52b81) also misses Newton, gmin and source stepping despite the deck's starting guess and takes ngspice's 10 us transient operating point; the deck then runs 0.2 ms before its first test-current sweep, and that sample's trimmed offset (-0.62% of IB) lies among the others (failure notes "Whole slicer: no DC operating point with the hysteresis on" and "Normalizer: slow operating point lost after extraction"). The clock enters the trim logic through its bridge alone and runs only where the logic acts: in decode from about one cycle before the enable to just after the search, in startup from three cycles before the enable, and in power from one cycle before the enable through the averaging window. The trim logic runs as RTL in Icarus through ngspice's d_cosim, with kit sg13g2_buf_1 cells on transistors at its other boundary pins. The offset deck does not run the logic: its control section makes the same successive search (six clock cycles a bit, the same decision rule) by altering the code sources while the transient is stopped, because the clocked logic cost about a minute a sample; decode and startup trim through the logic. All decks use reltol=1e-4, Gear, abstol=1e-15 and chgtol=1e-16, which suit currents of tens of picoamps.
 
 Each block's shortest benches were also run once outside CI at the crossings of the specification's ranges (doc/crossings.rst).
 
