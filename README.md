@@ -84,11 +84,11 @@ The conveyor covers 8954 um2 with 357 fF of extracted wiring, and the normalizer
 
 The log device's gate (vlog) itself sits at 120 mV (tt), 179 mV (slow) and 45 mV (fast) at 4 nA, because the kit's lv NMOS threshold is that low when fast and hot; the design holds the device's drain instead, which is what keeps it saturated (design review, finding 4). The transfer bench sweeps I1 from a tenth to ten times I2 at 20, 63 and 200 nA with the trim DAC at mid-scale, so its error includes the untrimmed offset of the normalizer and the comparator, and its worst points lie outside the span of the pattern.
 
-How the benches run: decode, offset, power and flatness start from ngspice's operating point at the mean envelope. The logic resets hyst_en to 0, which is also what its bridges give at the operating point, so Newton solves the slicer with the comparator free of its bistable loop, and the hysteresis comes on at the first clock edge after reset. Only startup and conveyor_startup ramp the supply from zero, because start-up is what they show. normalizer_op and comparator_decision at slow and one or two points of the transfer sweep next to the comparator's trip still fall back to a transient operating point, which runs 3 ms there: with the hysteresis off, Newton, gmin and source stepping do not converge at those points, and this stays a known limitation of the decks. One of the offset deck's 20 mismatch samples (sample 5 in the clean-clone run on commit 7c52b81) also misses Newton, gmin and source stepping despite the deck's starting guess and takes ngspice's 10 us transient operating point; the deck then runs 0.2 ms before its first test-current sweep, and that sample's trimmed offset (-0.62% of IB) lies among the others (failure notes "Whole slicer: no DC operating point with the hysteresis on" and "Normalizer: slow operating point lost after extraction"). The clock enters the trim logic through its bridge alone and runs only where the logic acts: in decode from about one cycle before the enable to just after the search, in startup from three cycles before the enable, and in power from one cycle before the enable through the averaging window. The trim logic runs as RTL in Icarus through ngspice's d_cosim, with kit sg13g2_buf_1 cells on transistors at its other boundary pins. The offset deck does not run the logic: its control section makes the same successive search (six clock cycles a bit, the same decision rule) by altering the code sources while the transient is stopped, because the clocked logic cost about a minute a sample; decode and startup trim through the logic. All decks use reltol=1e-4, Gear, abstol=1e-15 and chgtol=1e-16, which suit currents of tens of picoamps.
+How the benches run: decode, offset, power and flatness start from ngspice's operating point at the mean envelope. The logic resets hyst_en to 0, which is also what its bridges give at the operating point, so Newton solves the slicer with the comparator free of its bistable loop, and the hysteresis comes on at the first clock edge after reset. Only startup and conveyor_startup ramp the supply from zero, because start-up is what they show. normalizer_op and comparator_decision at slow and one or two points of the transfer sweep next to the comparator's trip still fall back to a transient operating point, which runs 3 ms there: with the hysteresis off, Newton, gmin and source stepping do not converge at those points, and this stays a known limitation of the decks. One of the offset deck's 20 mismatch samples (sample 5 in the clean-clone runs on commits 7c52b81 and 209861a) also misses Newton, gmin and source stepping despite the deck's starting guess and takes ngspice's 10 us transient operating point; the deck then runs 0.2 ms before its first test-current sweep, and that sample's trimmed offset (-0.62% of IB) lies among the others (failure notes "Whole slicer: no DC operating point with the hysteresis on" and "Normalizer: slow operating point lost after extraction"). The clock enters the trim logic through its bridge alone and runs only where the logic acts: in decode from about one cycle before the enable to just after the search, in startup from three cycles before the enable, and in power from one cycle before the enable through the averaging window. The trim logic runs as RTL in Icarus through ngspice's d_cosim, with kit sg13g2_buf_1 cells on transistors at its other boundary pins. The offset deck does not run the logic: its control section makes the same successive search (six clock cycles a bit, the same decision rule) by altering the code sources while the transient is stopped, because the clocked logic cost about a minute a sample; decode and startup trim through the logic. All decks use reltol=1e-4, Gear, abstol=1e-15 and chgtol=1e-16, which suit currents of tens of picoamps.
 
 Each block's shortest benches were also run once outside CI at the crossings of the specification's ranges (doc/crossings.rst).
 
-Planted faults, each a patch in tests/faults that signoff applies to a copy of the project, must each fail their check: conveyor_small_bypass (hold_stability), trim_wrong_sign (logic_bench), tracker_short_tail (tracker_tau, the tracker's tail stack shortened so that its time constant halves) and, in the normalizer's own configuration, a crossed output pair that LVS must catch. All four were caught in the clean-clone runs on commits 3721aa4 and 7c52b81.
+Planted faults, each a patch in tests/faults that signoff applies to a copy of the project, must each fail their check: conveyor_small_bypass (hold_stability), trim_wrong_sign (logic_bench), tracker_short_tail (tracker_tau, the tracker's tail stack shortened so that its time constant halves) and, in the normalizer's own configuration, a crossed output pair that LVS must catch. All four were caught in the clean-clone runs on commits 3721aa4, 7c52b81 and 209861a.
 
 The datasheet (doc/datasheet.rst) gives every row at each corner in a table that scripts/datasheet_rows.py generates from a whole run, with the measurements beside the rows and the curves that scripts/plot_datasheet.py draws.
 
@@ -103,7 +103,7 @@ The datasheet (doc/datasheet.rst) gives every row at each corner in a table that
 
 The project needs the `signoff` command, which judges every figure against the locked limits in signoff/slicer.limits.toml and the drawn blocks in their own configurations (signoff/conveyor.toml, signoff/normalizer.toml). Only a run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which `make test` prints. It also needs ngspice with d_cosim, Icarus Verilog, Yosys with read_slang, KLayout, OpenROAD and OpenSTA with the OpenROAD flow scripts under FLOW_HOME, and the IHP SG13G2 PDK under PDK_ROOT. CI runs `.ci/run`, which installs pytest, builds the RTL, the synthesis check and the layouts, and calls `make test`.
 
-CI time: 649 s of wall time and 3846 s of CPU time (user plus system of every child process) on 8 cores, printed by `.ci/run` in a clean clone with an empty HOME on 2026-12-22 on commit 7c52b81, whose figures equal those of the run on commit 3721aa4 that the tables give; it ended with signoff/slicer.toml and signoff/conveyor.toml at SIGNOFF PASS, signoff/normalizer.toml at SIGNOFF OPEN (normalizer_error, listed in signoff/pending) and exit status 0. CPU time varies by about a fifth from run to run on this machine. The budget is 5,000 core-seconds, so that a 2-core machine also finishes within 120 minutes. In separate runs on this machine the offset deck's 20 mismatch samples took about 780 core-seconds and one decode run about 100, the model bench about 125 at tt, and the flow about 60. The slicer's faults check took 132 s of wall time in that run, against 9 s in a run before the tracker fault was added, so nearly all of it is the tracker fault's three model runs.
+CI time: 573 s of wall time and 3375 s of CPU time (user plus system of every child process) on 8 cores, printed by `.ci/run` in a clean clone with an empty HOME on 2026-12-22 on commit 209861a, whose figures equal those of the run on commit 3721aa4 that the tables give; it ended with signoff/slicer.toml and signoff/conveyor.toml at SIGNOFF PASS, signoff/normalizer.toml at SIGNOFF OPEN (normalizer_error, listed in signoff/pending) and exit status 0. CPU time varies by about a fifth from run to run on this machine. The budget is 5,000 core-seconds, so that a 2-core machine also finishes within 120 minutes. In separate runs on this machine the offset deck's 20 mismatch samples took about 780 core-seconds and one decode run about 100, the model bench about 125 at tt, and the flow about 60. The slicer's faults check took 118 s of wall time in that run, against 9 s in a run before the tracker fault was added, so nearly all of it is the tracker fault's three model runs.
 
 ## Layout of the repository
 
