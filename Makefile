@@ -67,8 +67,7 @@ crossings: rtl layout
 # datasheet measurements beside the rows, outside CI; the logs land in build/datasheet
 DATASHEET_RUNS := hysteresis:tt hysteresis:slow hysteresis:fast blocks:tt blocks:slow blocks:fast \
 	noise:tt recovery:tt:ienv=20n recovery:tt:ienv=200n,ratio=0.1 \
-	devices:tt devices:slow devices:fast leakage:tt leakage:fast \
-	run_length:tt run_length:slow run_length:fast
+	devices:tt devices:slow devices:fast leakage:tt leakage:fast
 
 datasheet: rtl layout
 	mkdir -p $(BUILD)/datasheet

@@ -16,10 +16,11 @@ Rhyst hyst_drive hyst_en 1k
 .include benches/controls_idle.inc
 
 .control
-save i(vsum)
+save i(vsum) v(ibias)
 compose pattern values 1 1 1 1 0 0 1 0 1 1 0 0 1 0 0 0
 compose levels values 20n 63n 200n 600n
 let amplitudes = vector(4)
+let thresholds = vector(4)
 let n = 0
 while n < 4
   let level_now = levels[n]
@@ -52,6 +53,12 @@ while n < 4
   let amplitudes[n] = (sum_ones/count_ones - sum_zeros/count_zeros)/2
   let amplitude_na = amplitudes[n]*1e9
   echo "amplitude_$&n = $&amplitude_na"
+
+  * centre of the eye, which a balanced pattern holds at zero where the tracker averages the log
+  let ib = 10n + v(ibias)[length(v(ibias)) - 1]/1G
+  let thresholds[n] = 100*(sum_ones/count_ones + sum_zeros/count_zeros)/2/ib
+  let threshold_pct = thresholds[n]
+  echo "threshold_$&n = $&threshold_pct"
   let n = n + 1
 end
 
@@ -61,5 +68,11 @@ let spread = 20*log10(maximum(low_levels)/minimum(low_levels))
 let spread_600 = 20*log10(maximum(amplitudes)/minimum(amplitudes))
 echo "amplitude_spread_db = $&spread"
 echo "amplitude_spread_600_db = $&spread_600"
+
+* threshold shift from 20 nA, in % of IB
+let threshold_shift_pct = thresholds[2] - thresholds[0]
+let threshold_shift_600_pct = thresholds[3] - thresholds[0]
+echo "threshold_shift_pct = $&threshold_shift_pct"
+echo "threshold_shift_600_pct = $&threshold_shift_600_pct"
 .endc
 .end

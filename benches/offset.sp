@@ -61,7 +61,7 @@ let code = vector(5)*0
 let bit = 4
 let stop_time = second_time + 50u + 2*ramp_time
 
-save v(data) v(ibias) v(d4) v(d3) v(d2) v(d1) v(d0)
+save v(data) v(ibias) v(d4) v(d3) v(d2) v(d1) v(d0) i(vsum) v(vlog) v(vmean)
 * SEARCH, MSB FIRST: ONE TRIAL EVERY SIX CLOCK CYCLES, AS THE LOGIC DOES
 * d4 is stored inverted, so its trial level is 0 and the others' is 1. Data high means too
 * much DAC current, which clears the trial.
@@ -132,5 +132,46 @@ echo "before_pct = $&before_pct"
 echo "after_pct = $&after_pct"
 echo "hysteresis_pct = $&hysteresis_pct"
 echo "trim_code = $&trim_code"
+
+* OPERATING THRESHOLD
+* The threshold that a run of equal bits meets, with the tie open and the tracker settled on a DC
+* envelope, is the trimmed one moved by the change of the normalizer's output when the tie opens
+* and the level changes. That change is read from operating points at -span, where the comparator
+* has decided, because a DC sweep through the trip does not converge here.
+let closed_time = first_time - 25u
+let closed_sum = 1
+meas tran closed_sum find i(vsum) at=$&closed_time
+if closed_sum = 1
+  echo "offset: no isum current before the first sweep"
+  quit 1
+end
+set after_value = "$&after_pct"
+set closed_value = "$&closed_sum"
+set ib_value = "$&ib"
+
+* Where Newton, gmin and source stepping fail, the transient operating point runs 20 ms, so the
+* tracker capacitor settles, instead of ngspice's 10 us.
+optran 1 1 1 1u 20m 0
+alter ienv dc = 20n
+op
+let operating_20n_pct = $after_value + 100*(i(vsum) - $closed_value)/$ib_value
+let follower_20n_mv = 1000*(v(vmean) - v(vlog))
+echo "operating_20n_pct = $&operating_20n_pct"
+echo "follower_20n_mv = $&follower_20n_mv"
+set operating_low = "$&operating_20n_pct"
+
+alter ienv dc = 200n
+op
+let operating_200n_pct = $after_value + 100*(i(vsum) - $closed_value)/$ib_value
+let follower_200n_mv = 1000*(v(vmean) - v(vlog))
+echo "operating_200n_pct = $&operating_200n_pct"
+echo "follower_200n_mv = $&follower_200n_mv"
+
+* worst of both levels, signed
+let operating_pct = $operating_low
+if abs(operating_200n_pct) > abs(operating_pct)
+  let operating_pct = operating_200n_pct
+end
+echo "operating_pct = $&operating_pct"
 .endc
 .end

@@ -40,9 +40,12 @@ XM16D m8 dp vss vss sg13_lv_nmos w=0.5u l=10u ng=1
 
 * STARVED INVERTERS
 XM17 a1 vbp vdd vdd sg13_lv_pmos w=1u l=10u ng=1          ; 10 nA limit while dec crosses slowly
-XM18 n1 dec a1 vdd sg13_lv_pmos w=0.15u l=0.5u ng=1       ; small gates keep dec near 6 fF
-XM19 n1 dec a3 vss sg13_lv_nmos w=0.15u l=4u ng=1         ; long to hold the trip point above the NMOS copy's 4 UT when fast
-XM20 a3 vbn vss vss sg13_lv_nmos w=0.5u l=10u ng=1
+XM18 n1 dec a1 vdd sg13_lv_pmos w=0.15u l=0.5u ng=1       ; small gate on dec
+* XM19 is thick oxide, because an lv switch trips near 0.19 V when fast, too close to the
+* NMOS copy's 4 UT. Its threshold holds the trip at 0.37 V there, and it draws no tunnelling
+* current from dec. The width keeps the slow trip at 0.57 V, below the cascode's edge.
+XM19 n1 dec a3 vss sg13_hv_nmos w=2u l=0.45u ng=1
+XM20 a3 vbn vss vss sg13_lv_nmos w=1u l=10u ng=1          ; twice XM17, so XM17 alone sets the current and a3 stays low
 XM21 b1 vbp vdd vdd sg13_lv_pmos w=1u l=10u ng=1
 XM22 n2 n1 b1 vdd sg13_lv_pmos w=0.5u l=0.5u ng=1
 XM23 n2 n1 b3 vss sg13_lv_nmos w=0.5u l=0.5u ng=1

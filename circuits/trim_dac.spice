@@ -16,23 +16,25 @@ XM7 n1 vbp n2 vdd sg13_lv_pmos w=1u l=10u ng=1
 XM8 n0 vbp n1 vdd sg13_lv_pmos w=1u l=10u ng=1
 
 * BIT LEGS
-* Each leg is two units, then a narrow cascode on vbpc that keeps the gate-to-drain tunnelling
-* and junction leakage of the leg off the steered node.
+* Each leg is two units, then a cascode on vbpc that keeps the gate-to-drain tunnelling and
+* junction leakage of the leg off the steered node. The cascode's W/L halves with the bit weight,
+* so every x node sits at nearly the same voltage, about midway between vdd and isum at slow,
+* where the ladder and the cascode then share the room evenly.
 XM21 a0 vbp n0 vdd sg13_lv_pmos w=1u l=10u ng=1        ; bit 0, 0.5 LSB either way
 XM22 x0 vbp a0 vdd sg13_lv_pmos w=1u l=10u ng=1
-XM23 o0 vbpc x0 vdd sg13_lv_pmos w=0.3u l=1u ng=1
+XM23 o0 vbpc x0 vdd sg13_lv_pmos w=0.15u l=10u ng=1    ; longest single device, 1/10 of bit 4 in place of 1/16
 XM18 a1 vbp n1 vdd sg13_lv_pmos w=1u l=10u ng=1        ; bit 1, 1 LSB either way
 XM19 x1 vbp a1 vdd sg13_lv_pmos w=1u l=10u ng=1
-XM20 o1 vbpc x1 vdd sg13_lv_pmos w=0.3u l=1u ng=1
+XM20 o1 vbpc x1 vdd sg13_lv_pmos w=0.15u l=8u ng=1
 XM15 a2 vbp n2 vdd sg13_lv_pmos w=1u l=10u ng=1        ; bit 2, 2 LSB either way
 XM16 x2 vbp a2 vdd sg13_lv_pmos w=1u l=10u ng=1
-XM17 o2 vbpc x2 vdd sg13_lv_pmos w=0.3u l=1u ng=1
+XM17 o2 vbpc x2 vdd sg13_lv_pmos w=0.3u l=8u ng=1
 XM12 a3 vbp n3 vdd sg13_lv_pmos w=1u l=10u ng=1        ; bit 3, 4 LSB either way
 XM13 x3 vbp a3 vdd sg13_lv_pmos w=1u l=10u ng=1
-XM14 o3 vbpc x3 vdd sg13_lv_pmos w=0.3u l=1u ng=1
+XM14 o3 vbpc x3 vdd sg13_lv_pmos w=0.3u l=4u ng=1
 XM9 a4 vbp n4 vdd sg13_lv_pmos w=1u l=10u ng=1        ; bit 4, 8 LSB either way
 XM10 x4 vbp a4 vdd sg13_lv_pmos w=1u l=10u ng=1
-XM11 o4 vbpc x4 vdd sg13_lv_pmos w=0.3u l=1u ng=1
+XM11 o4 vbpc x4 vdd sg13_lv_pmos w=0.3u l=2u ng=1
 
 * TERMINATION
 * The 2R termination is two 4R halves, one to isum and one to the dump, for the half-LSB offset.
@@ -47,7 +49,8 @@ XM31 dump vbp tb3 vdd sg13_lv_pmos w=1u l=10u ng=1
 
 * PEDESTAL
 * Nine units and two 2R legs give 0.54 nA into the dump and the same into isum, so the dump
-* mirror never runs below half a nanoamp, where its diode would leave saturation when fast.
+* mirror never runs below half a nanoamp. Without it the diode would carry 32 pA at code 31, sit
+* near 0.18 V when fast and settle with a time constant of about 65 us.
 XM32 p1 vbp vdd vdd sg13_lv_pmos w=1u l=10u ng=1
 XM33 p2 vbp p1 vdd sg13_lv_pmos w=1u l=10u ng=1
 XM34 p3 vbp p2 vdd sg13_lv_pmos w=1u l=10u ng=1
@@ -63,26 +66,11 @@ XM43 pb vbp pp vdd sg13_lv_pmos w=1u l=10u ng=1
 XM44 dump vbp pb vdd sg13_lv_pmos w=1u l=10u ng=1
 
 * DUMP MIRROR
-* Both stacks sit under matched cascodes with their gates on the dump node, so they see the same
-* drain voltage and copy 1:1 even where the stack is in triode.
-XM45 dump dump q0 vss sg13_lv_nmos w=1u l=1u ng=1
-XM46 q0 dump q1 vss sg13_lv_nmos w=0.3u l=5u ng=1       ; eight in series keep the leakage of the stack near 0.1 nA when fast
-XM47 q1 dump q2 vss sg13_lv_nmos w=0.3u l=5u ng=1
-XM48 q2 dump q3 vss sg13_lv_nmos w=0.3u l=5u ng=1
-XM49 q3 dump q4 vss sg13_lv_nmos w=0.3u l=5u ng=1
-XM50 q4 dump q5 vss sg13_lv_nmos w=0.3u l=5u ng=1
-XM51 q5 dump q6 vss sg13_lv_nmos w=0.3u l=5u ng=1
-XM52 q6 dump q7 vss sg13_lv_nmos w=0.3u l=5u ng=1
-XM53 q7 dump vss vss sg13_lv_nmos w=0.3u l=5u ng=1
-XM54 isum dump r0 vss sg13_lv_nmos w=1u l=1u ng=1
-XM55 r0 dump r1 vss sg13_lv_nmos w=0.3u l=5u ng=1
-XM56 r1 dump r2 vss sg13_lv_nmos w=0.3u l=5u ng=1
-XM57 r2 dump r3 vss sg13_lv_nmos w=0.3u l=5u ng=1
-XM58 r3 dump r4 vss sg13_lv_nmos w=0.3u l=5u ng=1
-XM59 r4 dump r5 vss sg13_lv_nmos w=0.3u l=5u ng=1
-XM60 r5 dump r6 vss sg13_lv_nmos w=0.3u l=5u ng=1
-XM61 r6 dump r7 vss sg13_lv_nmos w=0.3u l=5u ng=1
-XM62 r7 dump vss vss sg13_lv_nmos w=0.3u l=5u ng=1
+* Thick-oxide devices put the diode within about 0.12 V of the isum rest voltage at every corner,
+* so the copy works at nearly the diode's own drain voltage without a cascode. An lv NMOS here
+* leaks about 1 nA at VGS = 0 when fast and hot, and its diode would sit near 0.1 V.
+XM46 dump dump vss vss sg13_hv_nmos w=2u l=10u ng=1       ; 20 um2, because thick oxide matches about half as well as lv
+XM55 isum dump vss vss sg13_hv_nmos w=2u l=10u ng=1
 
 * COMPLEMENTS
 XM63 d0b d0 vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1
@@ -158,25 +146,9 @@ XCw44 p8 vss cparasitic c=2f
 XCw45 pp vss cparasitic c=2f
 XCw46 pa vss cparasitic c=2f
 XCw47 pb vss cparasitic c=2f
-XCw48 q0 vss cparasitic c=2f
-XCw49 q1 vss cparasitic c=2f
-XCw50 q2 vss cparasitic c=2f
-XCw51 q3 vss cparasitic c=2f
-XCw52 q4 vss cparasitic c=2f
-XCw53 q5 vss cparasitic c=2f
-XCw54 q6 vss cparasitic c=2f
-XCw55 q7 vss cparasitic c=2f
-XCw56 r0 vss cparasitic c=2f
-XCw57 r1 vss cparasitic c=2f
-XCw58 r2 vss cparasitic c=2f
-XCw59 r3 vss cparasitic c=2f
-XCw60 r4 vss cparasitic c=2f
-XCw61 r5 vss cparasitic c=2f
-XCw62 r6 vss cparasitic c=2f
-XCw63 r7 vss cparasitic c=2f
-XCw64 d0b vss cparasitic c=2f
-XCw65 d1b vss cparasitic c=2f
-XCw66 d2b vss cparasitic c=2f
-XCw67 d3b vss cparasitic c=2f
-XCw68 d4b vss cparasitic c=2f
+XCw48 d0b vss cparasitic c=2f
+XCw49 d1b vss cparasitic c=2f
+XCw50 d2b vss cparasitic c=2f
+XCw51 d3b vss cparasitic c=2f
+XCw52 d4b vss cparasitic c=2f
 .ends trim_dac

@@ -1,7 +1,7 @@
 Crossings
 =========
 
-The corners of the configuration pair the slow process with low supply, cold and high-resistance passives, and the fast process with high supply, heat and low-resistance passives. Before the corners count as closed we ran each block's shortest benches once at the crossings that the specification's ranges also allow:
+The corners of the configuration pair the slow process with low supply, cold and high-resistance passives, and the fast process with high supply, heat and low-resistance passives. Before the corners count as closed, each block's shortest benches were run once at the crossings that the specification's ranges also allow:
 
 .. list-table::
    :header-rows: 1

@@ -65,7 +65,7 @@ Comparator hysteresis
 ---------------------
 
 The offset bench ramps its test current over 0.5 ms, and the decision delay widens the loop
-there. We measured the width with two slower triangular ramps of +/- 25% of IB, 10 ms and
+there. Its width comes from two slower triangular ramps of +/- 25% of IB, 10 ms and
 5 ms a side, with the inputs tied at 20 nA and the code at mid-scale. The delay widens the
 loop in proportion to the slope, so the difference of the two widths bounds its share of the
 slower one.
@@ -226,7 +226,7 @@ slow   64 (none failed) 64 (none failed)  +0.33 nA, +0.43 nA
 fast   12               64 (none failed)  -0.27 nA, +0.63 nA
 ====== ================ ================= ==========================================
 
-At tt and slow, isum settles inside the hysteresis and the data holds for as long as we ran.
+At tt and slow, isum settles inside the hysteresis and the data holds for as long as the record runs.
 At fast and 20 nA, the 13th bit of a run of ones is lost. The fitted tracker sits 7.1 mV above
 vlog there, and the trim cannot see that offset because the tie holds vmean on vlog during
 the search, so in a long run of ones isum settles at -0.73 nA, past the release threshold of

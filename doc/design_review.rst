@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed once before any circuit existed, by reviewers who had no part in it and worked concrete cases by hand. The table below carries each finding into this design: the failing case as we understood it, its severity, what the circuit does about it, and the run that covers it. Figures named here come from the schematic unless a row says otherwise.
+The plan was reviewed once before any circuit existed, by reviewers who had no part in it and worked concrete cases by hand. The table below carries each finding into this design: the failing case, its severity, what the circuit does about it, and the run that covers it. Figures named here come from the schematic unless a row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -105,5 +105,5 @@ A second review read the netlists, benches and failure notes of the first cut ag
    * - 16
      - The comparator's decision branch carried two cascodes (XM12 on vbpc and XM15 on vbn), against the specification's rule of one a branch.
      - serious
-     - XM15 is gone. The NMOS copy XM16 drives the decision node directly, its resistance of 2 to 3 GOhm turns half an LSB into 0.1 to 0.2 V, and the starved inverters after it supply the gain. The NMOS copy under the old cascode had kept only 6 mV above 4 UT at slow. No other branch of the slicer has two cascodes.
+     - XM15 is gone. The NMOS copy XM16 drives the decision node directly, its resistance of 2 to 3 GOhm turns half an LSB into 0.1 to 0.2 V, and the starved inverters after it supply the gain. The NMOS copy under the old cascode had kept only 6 mV above 4 UT at slow. The trim DAC's dump and isum branches also had two, which finding 17 found.
      - Project rows decision_headroom at slow (173.5 mV, at least 100) and decision_time at every corner (2.04 cycles at most, against 4), bench comparator_decision; rows decode and offset.

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
-"""Block sweeps at one corner, the model's parameters fitted to them, and the model against the transistors,
-or the longest run of equal bits that the model decodes."""
+"""Block sweeps at one corner, the model's parameters fitted to them, the model against the transistors,
+and the longest run of equal bits that the model decodes."""
 
 import argparse
 import os
@@ -312,8 +312,9 @@ def measure(env):
             values = theirs[:4] + (ours[3], theirs[4])
             handle.write(",".join(f"{value:.9e}" for value in values) + "\n")
 
-    # PATTERN
+    # PATTERN AND RUN LENGTH
     errors, codes = model_pattern(env, params_path)
+    runs = model_run_length(env, params_path, params)
 
     ib = comparator["master_ib"]
     figures = {
@@ -346,6 +347,7 @@ def measure(env):
         "diode_fit_rms_mv": diode["rms"] * 1e3,
         "dac_largest_step_lsb": model_fit.largest_step_lsb(levels),
     })
+    figures.update(run_length_figures(runs))
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures["cpu_s"] = usage.ru_utime + usage.ru_stime
     return figures
@@ -376,33 +378,20 @@ def model_run_length(env, params_path, params):
     return results
 
 
-def measure_run_length(env):
-    folder = Path(env["SIGNOFF_DIR"])
-    (folder / "model_cpu.csv").write_text("run,cpu_s\n")
-    ut = model_fit.thermal_voltage(float(env["SIGNOFF_TEMP"]))
-    params, _ = fit_model(env, ut, drawn_devices())
-    params_path = folder / "model_params.txt"
-    write_parameters(params_path, params, env["SIGNOFF_CORNER"])
-
-    results = model_run_length(env, params_path, params)
+def run_length_figures(results):
     figures = {f"longest_run_{name}n": result["longest"] for name, result in results.items()}
+    figures["longest_run"] = min(result["longest"] for result in results.values())
     figures["longest_run_tried"] = RUN_LONGEST
     figures.update({f"run_hold_margin_{name}n_na": result["margin"] * 1e9 for name, result in results.items()})
-    figures.update({f"trim_code_{name}n": result["code"] for name, result in results.items()})
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figures["cpu_s"] = usage.ru_utime + usage.ru_stime
     return figures
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--run-length", action="store_true",
-                        help="after the fit, the longest run of equal bits decoded at 20 and 200 nA instead of "
-                             "the transfer and pattern comparison")
-    args = parser.parse_args(argv)
+    parser.parse_args(argv)
     try:
         env = environment()
-        figures = measure_run_length(env) if args.run_length else measure(env)
+        figures = measure(env)
     except (BenchError, FitError, OSError) as error:
         print(f"model_bench: {error}", file=sys.stderr)
         return 1

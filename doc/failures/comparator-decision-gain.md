@@ -2,7 +2,7 @@
 
 The comparator mirrors its two follower currents onto one node (dec) and lets their difference decide. With half an LSB of overdrive (0.065 nA) against about 2 nA in each mirror, that node must swing by volts on a few hundredths of the mirror current.
 
-## What we saw
+## What was seen
 
 - At the slow corner dec settled at 0.53 V with 0.065 nA of net current, and the first inverter never switched. The step from +2 nA to -0.065 nA took longer than 200 us.
 - After adding cascodes, the output still took about 100 us to rise, because dec spent its first 40 us creeping down from the supply.

@@ -2,7 +2,7 @@
 
 The hysteresis currents (0.5 nA each, from series stacks of bias units) were first steered into isum (positive state) and into the decision node dec (negative state) by switches driven from the output.
 
-## What we saw
+## What was seen
 
 - Every transient that switched the output stopped with "timestep too small; trouble with node vdd", at every corner, with reltol=1e-4 and Gear. The nodes showed nothing abrupt before the stop.
 - The PMOS switches first had their wells on the stack node. dec rose 0.5 V above that node and forward-biased the drain junction, which put kinks into the DC transfer near the threshold.

@@ -2,7 +2,7 @@
 
 The decision bench needs the static trip current with the hysteresis off, because the decision time is measured half an LSB (0.065 nA) past it.
 
-## What we saw
+## What was seen
 
 - A DC sweep of the test current from -2 to 2 nA in 5 pA steps at tt took almost four minutes. At 23 points Newton, gmin and source stepping failed, and ngspice fell back to its transient operating point.
 - Around the trip those fallback points lay off the transfer curve. dec jumped from 0.58 V back to 0.88 V between neighbouring points, and the sweep put the trip at 0.89 nA with 5 pA steps and at 1.13 nA with 50 pA steps. A transient at 1.06 nA, meant to lie below the trip, kept the output high.

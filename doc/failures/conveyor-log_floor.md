@@ -4,7 +4,7 @@
 
 The lv NMOS threshold is so low at ff and 70 C that the log device, sized W/L = 0.1 (two 2u/10u in series), needs only about 45 mV of gate voltage for 4 nA in saturation. As a plain diode its drain would sit at the same 45 mV, which is 1.5 UT, while the I1 copy and the I2 transistor have 0.7 V or more across them. A narrower device that holds its gate at 150 mV there is in strong inversion at 200 nA, and a wider one needs a negative gate voltage at 4 nA.
 
-We first tried a source follower from the drain to the gate. Its shift is an NMOS gate voltage, which is low when fast and high when slow, so at slow and 200 nA it lifted the drain to about 0.57 V and the input node above 0.65 V.
+The first attempt was a source follower from the drain to the gate. Its shift is an NMOS gate voltage, which is low when fast and high when slow, so at slow and 200 nA it lifted the drain to about 0.57 V and the input node above 0.65 V.
 
 ## Cause
 

@@ -15,7 +15,7 @@ The kit's lv PMOS card stops scaling drain current with width above about 14 um 
 | 20 um | 0.56 | 0.56 | 0.58 |
 | 22.5 um | 0.32 | 0.31 | 0.34 |
 
-(current per um, relative to a 10 um finger). We have not compared this with measured devices; the layout simply keeps its fingers where the card is flat. The 20 um fingers of the first schematic already ran the pair at about half its drawn strength in simulation, and 22.5 um made it weaker still, so the tail had to sit lower to carry IB.
+(current per um, relative to a 10 um finger). This has not been compared with measured devices; the layout simply keeps its fingers where the card is flat. The 20 um fingers of the first schematic already ran the pair at about half its drawn strength in simulation, and 22.5 um made it weaker still, so the tail had to sit lower to carry IB.
 
 ## Fix
 

@@ -33,7 +33,7 @@ The row is not met. The fast error needs the leakage and tunnelling of the outpu
 
 ### Cascoded output mirror
 
-We put a self-biased cascode into the mirror: four 0.5 um by 10 um NMOS in series on each side, gates at Q4's drain, with the diode stack's gates moved to the cascode's source. The cascode's gate drop and body effect lift Q4's drain from 0.11 to 0.25 V at fast (isum 0.30 V), and both mirror stacks see the same drain voltage. It needs no bias line, so the figures do not depend on the fixed vbn that normalizer_point applies in place of the bias tree. The pairs are unchanged. Schematic, `signoff sim signoff/normalizer.toml normalizer_point --corner X --schematic`:
+A self-biased cascode went into the mirror: four 0.5 um by 10 um NMOS in series on each side, gates at Q4's drain, with the diode stack's gates moved to the cascode's source. The cascode's gate drop and body effect lift Q4's drain from 0.11 to 0.25 V at fast (isum 0.30 V), and both mirror stacks see the same drain voltage. It needs no bias line, so the figures do not depend on the fixed vbn that normalizer_point applies in place of the bias tree. The pairs are unchanged. Schematic, `signoff sim signoff/normalizer.toml normalizer_point --corner X --schematic`:
 
 | Corner | I2 = 20 nA | I2 = 200 nA |
 |---|---|---|
@@ -48,7 +48,7 @@ The tail margin at slow is 117.0 mV (`signoff sim signoff/slicer.toml normalizer
 
 ### Short channels on both pairs, with the cascoded mirror
 
-Drain leakage and gate-drain tunnelling scale with the output pair's W, while the tail margin follows S3/S1. We therefore shortened both pairs to L = 0.35 um, which lets the input diodes go to W/L 8.6 (3 um, four fingers) and the output pair to 180 um (16 fingers of 11.25 um, S3/S1 = 60), half its former width. The cascoded mirror stays. Schematic, same runs:
+Drain leakage and gate-drain tunnelling scale with the output pair's W, while the tail margin follows S3/S1. Both pairs were therefore shortened to L = 0.35 um, which lets the input diodes go to W/L 8.6 (3 um, four fingers) and the output pair to 180 um (16 fingers of 11.25 um, S3/S1 = 60), half its former width. The cascoded mirror stays. Schematic, same runs:
 
 | Corner | I2 = 20 nA | I2 = 200 nA |
 |---|---|---|
