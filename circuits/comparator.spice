@@ -118,10 +118,13 @@ XM38 g2 hoff vss vss sg13_lv_nmos w=0.15u l=1u ng=1
 * HYSTERESIS STEERING
 * Both currents act on the mirror diodes, never on isum or dec. A switched current on either node
 * closes a second positive loop around a high-impedance node and stalled the transient solver.
-XM39 dp g1 h1 vdd sg13_lv_pmos w=1u l=0.5u ng=1           ; out high: 0.5 nA more sink at dec, trip moves to -0.5 nA
+* XM39 and XM42 are minimum size. Their channel charge, dumped on the mirror diodes as they switch,
+* kicks dec by tens of millivolts against the new state, which made out chatter at the trip once
+* the thick-oxide inverter switch had lowered the first inverter's gain.
+XM39 dp g1 h1 vdd sg13_lv_pmos w=0.3u l=0.3u ng=1         ; out high: 0.5 nA more sink at dec, trip moves to -0.5 nA
 XM40 vss out h1 vdd sg13_lv_pmos w=1u l=0.5u ng=1         ; dumped while out is low
 XM41 vss hyst_en h1 vdd sg13_lv_pmos w=1u l=0.5u ng=1       ; dumped while hysteresis is off
-XM42 dn g2 h2 vss sg13_lv_nmos w=1u l=0.5u ng=1           ; out low: 0.5 nA more source at dec, trip moves to +0.5 nA
+XM42 dn g2 h2 vss sg13_lv_nmos w=0.3u l=0.3u ng=1         ; out low: 0.5 nA more source at dec, trip moves to +0.5 nA
 XM43 vdd out h2 vss sg13_lv_nmos w=1u l=0.5u ng=1         ; dumped to vdd while out is high
 XM44 vdd hoff h2 vss sg13_lv_nmos w=1u l=0.5u ng=1    ; dumped while hysteresis is off
 XCg1 g1 vss cap_cmim w=4u l=4u                            ; 24 fF slows the steering edge, so the charge that XM39's gate

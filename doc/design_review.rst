@@ -107,3 +107,68 @@ A second review read the netlists, benches and failure notes of the first cut ag
      - serious
      - XM15 is gone. The NMOS copy XM16 drives the decision node directly, its resistance of 2 to 3 GOhm turns half an LSB into 0.1 to 0.2 V, and the starved inverters after it supply the gain. The NMOS copy under the old cascode had kept only 6 mV above 4 UT at slow. The trim DAC's dump and isum branches also had two, which finding 17 found.
      - Project rows decision_headroom at slow (173.5 mV, at least 100) and decision_time at every corner (2.04 cycles at most, against 4), bench comparator_decision; rows decode and offset.
+
+Review of the drawn core
+------------------------
+
+A third review read the built slicer with both drawn blocks and ran decode and mismatch runs of the tracker outside the project (findings 17 to 21). A review of the plan for the second channel followed (findings 22 to 26). Findings 22, 25 and 26 belong to the second channel, which is not built yet, and are carried in signoff/pending until it is. Unless a row says otherwise the figures come from the clean-clone run named in the README, with the conveyor and the normalizer extracted and every other block on its schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 34 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Covered by
+   * - 17
+     - The trim DAC's dump and isum branches each carried a second cascode, the self-biased XM45 and XM54 under the leg cascodes on vbpc. No figure showed the DAC's headroom at slow.
+     - serious
+     - XM45 and XM54 are gone. The dump mirror is a pair of thick-oxide NMOS (2u/10u), whose diode sits within about 0.12 V of the isum rest voltage at every corner, so the copy works at nearly the diode's drain voltage without a cascode. The leg cascodes scale with the bit weight, so every leg's cascode source sits at the same voltage.
+     - Project rows dac_headroom (FIG_DAC_HEADROOM, at least 100 mV) and dac_step (FIG_DAC_STEP, at most 1.5 LSB), every corner, bench dac_steps.
+   * - 18
+     - The log device, its copy and the I2 transistor leave weak inversion at 200 nA, so the tracker averages a voltage that is no longer the logarithm and the centre of a balanced pattern moves by about -2.4% of IB against 20 nA. The flatness amplitude is blind to it.
+     - moderate
+     - The flatness deck prints the centre of the eye, half of ones plus zeros, at each level. Its shift stays inside 3% of IB, so the conveyor keeps its drawn log devices and no held source node is needed.
+     - Project row threshold_shift, every corner (FIG_SHIFT); 600 nA printed as the stretch row threshold_shift_600 (FIG_SHIFT600).
+   * - 19
+     - The trimmed offset was met with the tracker bypassed, because the tie holds vmean on vlog during the search and the offset deck. The follower's settled offset reached neither: +7 to +10 mV at fast, about -10% of IB, beyond the 5% hysteresis.
+     - serious
+     - The tracker is redrawn (finding 23). The offset deck now reads, after each sample's search, the threshold that a run meets with the tie open and the tracker settled on a DC envelope at 20 and 200 nA.
+     - Project rows operating_offset over the 20 mismatch samples (FIG_OPOFF_MC) and operating_offset_corners at every corner (FIG_OPOFF), both within +/- 4% of IB; follower_headroom (FIG_HEADROOM); run_length from the model, 64 bits at every corner (FIG_RUN); the planted fault tracker_short_mirror.
+   * - 20
+     - decision_headroom was judged at slow only, while the inverter after the decision node tripped at 0.19 V at fast and left the branch 70.9 mV.
+     - serious
+     - The inverter's NMOS switch is thick oxide (XM19, 2u/0.45u), whose threshold holds the trip at 0.37 V at fast, 0.48 V at tt and 0.57 V at slow, and whose gate draws no tunnelling current from dec. The row now runs at every corner.
+     - Project rows decision_headroom (FIG_DECISION, at least 100 mV) and decision_time (FIG_DECTIME, at most 4 cycles), every corner, bench comparator_decision.
+   * - 21
+     - .ci/run installed pytest with pip into the system Python, which Debian refuses, so CI stopped in 2 s where the system Python came first on the path.
+     - moderate
+     - .ci/run makes a virtual environment under build/, installs pytest there and puts it first on the path.
+     - The clean-clone run with PATH=/usr/local/bin:/usr/bin:/bin and an empty HOME named in the README.
+   * - 22
+     - Second channel. A held source node for larger log devices would give channel B a holding loop of its own, whose mismatch against channel A's reaches the differential offset.
+     - serious
+     - Not needed here, because threshold_shift holds with the drawn log devices (finding 18). If a held source is ever used, it is a conveyor port that both instances share as one net.
+     - threshold_shift; diff_offset with the second channel (pending).
+   * - 23
+     - The means first named for the follower's offset (smaller mirrors, thick-oxide mirrors at the old currents, a larger degenerated tail) do not reach its cause, the output stage at vmean near 45 mV, and long stacks cost CPU time in every whole-slicer deck.
+     - serious
+     - FIG_TRACKER_FIX
+     - Project rows operating_offset, operating_offset_corners and follower_headroom; tracker_stability, hold_stability and tracker_tau still hold.
+   * - 24
+     - CI cost. The new rows as first written would have added 3,000 to 4,500 core-seconds.
+     - serious
+     - The operating threshold comes from operating points after each sample's search in the offset deck, with no further transient. The run-length record runs in the model bench, after the fit it already makes.
+     - CPU time printed by .ci/run (FIG_CPU).
+   * - 25
+     - Second channel. Channel B idle with ienv_n open has an input pole of picoamps under its regulating loop.
+     - moderate
+     - Belongs to the second channel, not built yet.
+     - Pending item of the second channel.
+   * - 26
+     - Second channel. A selector that followed test_tie would change the meaning of the offset measurement in differential mode.
+     - moderate
+     - Belongs to the second channel, not built yet: the selector will follow diff_en alone.
+     - Pending item of the second channel.
