@@ -141,5 +141,5 @@ def test_testbench_refuses_a_bad_record(tmp_path, name, message):
 
 def test_command_needs_its_environment(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
-    assert model_bench.main(["--run-length"]) == 1
+    assert model_bench.main([]) == 1
     assert "not set: SIGNOFF_DIR" in capsys.readouterr().err
