@@ -10,6 +10,21 @@
 
 .include benches/supply.inc
 .include benches/chain.inc
+* INTEGRATION
+* The search stops the transient, alters a code source and resumes. With gear integration the
+* solver stalls about 1.5 us after such a resume at slow (timestep too small, node vdd) since the
+* trim DAC's dump mirror is thick oxide; trapezoidal integration resumes cleanly. Plain
+* trapezoidal integration stalled at a comparator edge of one mismatch sample at tt; with trtol = 1
+* in place of 7 the time step stays small enough there. Damping with xmu = 0.4 brought the stall
+* after a resume back at slow and fast.
+.option method=trap trtol=1
+* START AWAY FROM THE TRIP
+* On a DC envelope the tracker balances I1 and I2, so the operating point puts the comparator
+* at its trip, where Newton, gmin and source stepping and the transient operating point all
+* fail. 1 uA into the decision node holds it at vdd (data low) for the operating point and
+* the first microsecond; 10 nA is not enough. A .ic there converges too, but ngspice applies
+* it again when a stopped transient resumes after an alter.
+Istart 0 xcomparator.dec PWL(0 1u 1u 1u 2u 0)
 
 Ienv 0 ienv dc {lev}
 Renv ienv 0 1G
@@ -137,7 +152,10 @@ echo "trim_code = $&trim_code"
 * The threshold that a run of equal bits meets, with the tie open and the tracker settled on a DC
 * envelope, is the trimmed one moved by the change of the normalizer's output when the tie opens
 * and the level changes. That change is read from operating points at -span, where the comparator
-* has decided, because a DC sweep through the trip does not converge here.
+* has decided, because a DC sweep through the trip does not converge here (Newton fails at the
+* comparator's trip, as at the start). Istart holds the decision node at vdd in these operating
+* points as at t = 0; the hysteresis is off and isum is held by the comparator's first stage, so
+* that fixes only data.
 let closed_time = first_time - 25u
 let closed_sum = 1
 meas tran closed_sum find i(vsum) at=$&closed_time

@@ -23,7 +23,7 @@ Xdone_load done_load trim_done vdd 0 sg13g2_buf_1
 .control
 * XSPICE devices drop trtol to 1; the standard 7 keeps the analog step control
 set xtrtol=7
-save v(ibias) v(xdut.vbpc) v(xdut.vbn) v(trim_done)
+save v(ibias) v(xdut.vbpc) v(xdut.vbn) v(trim_done) v(xdut.vmean) v(xdut.vlog)
 tran 5u 3.05m
 
 let index = vector(length(time))
@@ -51,6 +51,20 @@ if done_time < 0
 end
 let trim_cycles = (done_time - enable_time)/clock_period
 let bias_settle_ms = settle*1000
+
+* TRACKER AT THE TIE'S RELEASE
+* The tie opens with trim_done; three cycles later vmean comes from the follower alone.
+let release_time = done_time + 3*clock_period
+let vmean_release = -1
+let vlog_release = -1
+meas tran vmean_release find v(xdut.vmean) at=$&release_time
+meas tran vlog_release find v(xdut.vlog) at=$&release_time
+if vmean_release < 0 or vlog_release < 0
+  echo "startup: no tracker voltages at the tie's release"
+  quit 1
+end
+let release_mv = 1000*(vmean_release - vlog_release)
+echo "release_mv = $&release_mv"
 echo "bias_settle_ms = $&bias_settle_ms"
 echo "trim_cycles = $&trim_cycles"
 .endc

@@ -1,4 +1,5 @@
-* tracker_loop: follower loop gain broken at the inverting input, and the time constant
+* tracker_loop: follower loop gain broken at the inverting input, the time constant, the offset and the follower's headroom
+.param ienv=20n
 .include benches/supply.inc
 
 * BLOCKS, NORMALIZER AS THE LOAD WITH ISUM HELD AT 0.5 V
@@ -9,16 +10,36 @@ Xnormalizer vdd 0 i1 i2 isum ibias vbpc vbn normalizer
 Vsum isum 0 0.5
 Rtie tie 0 1k
 
-* ENVELOPE, 20 NA WITH A 20% STEP AT 100 US FOR THE TRANSIENT
-Ienv 0 ienv dc 20n pwl(0 20n 100u 20n 100.1u 24n)
+* ENVELOPE WITH A 20% STEP AT 100 US FOR THE TRANSIENT
+Ienv 0 ienv dc {ienv} pwl(0 {ienv} 100u {ienv} 100.1u {1.2*ienv})
 Renv ienv 0 1G
 Cenv ienv 0 1p
+
+* UT AT THE CORNER TEMPERATURE
+Bthermal thermal 0 V = 8.617333e-5*(temper + 273.15)
 
 * LOOP BREAK
 Vbreak fb vmean dc 0 ac 1
 
 .control
-save v(vmean) v(fb) v(vlog)
+save v(vmean) v(fb) v(vlog) v(thermal) v(xtracker.tail) v(xtracker.mirror) v(xtracker.hold) v(xtracker.drive)
+op
+
+* HEADROOM OF THE PAIR AND THE MIRROR
+* Each stack counts as one device from its top drain to its bottom source. The follower
+* and its sink are left out: the loop corrects them, and the sink cannot have 4 UT with
+* vmean at 45 mV, so its VDS is printed on its own.
+let ut = v(thermal)
+let pair_vlog = v(xtracker.tail) - v(xtracker.mirror)
+let pair_fb = v(xtracker.tail) - v(xtracker.hold)
+let mirror_diode = v(xtracker.mirror)
+let mirror_copy = v(xtracker.hold)
+let smallest = min(min(pair_vlog, pair_fb), min(mirror_diode, mirror_copy))
+let follower_headroom_mv = (smallest - 4*ut)*1000
+let sink_vds_mv = v(xtracker.drive)*1000
+echo "follower_headroom_mv = $&follower_headroom_mv"
+echo "sink_vds_mv = $&sink_vds_mv"
+
 ac dec 50 1m 1meg
 let loop = -v(vmean)/v(fb)
 set loop_name = tracker_loop

@@ -1,7 +1,8 @@
 .subckt tracker vdd vss vlog vmean fb tie vbp vbpc vbn
+* 36 devices: 35 transistors and the hold capacitor
 
 * TAIL
-XPT1 tail1 vbp vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1          ; 19 bias units in series give 0.32 nA for 2 ms on 10 pF
+XPT1 tail1 vbp vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1          ; 13 bias units in series give 0.38 nA for 2 ms on 10 pF
 XPT2 tail2 vbp tail1 vdd sg13_lv_pmos w=0.5u l=10u ng=1
 XPT3 tail3 vbp tail2 vdd sg13_lv_pmos w=0.5u l=10u ng=1
 XPT4 tail4 vbp tail3 vdd sg13_lv_pmos w=0.5u l=10u ng=1
@@ -13,71 +14,60 @@ XPT9 tail9 vbp tail8 vdd sg13_lv_pmos w=0.5u l=10u ng=1
 XPT10 tail10 vbp tail9 vdd sg13_lv_pmos w=0.5u l=10u ng=1
 XPT11 tail11 vbp tail10 vdd sg13_lv_pmos w=0.5u l=10u ng=1
 XPT12 tail12 vbp tail11 vdd sg13_lv_pmos w=0.5u l=10u ng=1
-XPT13 tail13 vbp tail12 vdd sg13_lv_pmos w=0.5u l=10u ng=1
-XPT14 tail14 vbp tail13 vdd sg13_lv_pmos w=0.5u l=10u ng=1
-XPT15 tail15 vbp tail14 vdd sg13_lv_pmos w=0.5u l=10u ng=1
-XPT16 tail16 vbp tail15 vdd sg13_lv_pmos w=0.5u l=10u ng=1
-XPT17 tail17 vbp tail16 vdd sg13_lv_pmos w=0.5u l=10u ng=1
-XPT18 tail18 vbp tail17 vdd sg13_lv_pmos w=0.5u l=10u ng=1
-XPT19 tail vbp tail18 vdd sg13_lv_pmos w=0.5u l=10u ng=1
+XPT13 tail vbp tail12 vdd sg13_lv_pmos w=0.5u l=10u ng=1
+
+* TIE BOOST
+* While the tie is closed the loop must bring the capacitor from 0 V at power-up to one
+* follower VGS above vlog before the search ends. The 0.38 nA tail slews it at 38 mV/ms,
+* about 9 ms for 0.35 V, so a second tail of two bias units joins it while the tie is closed.
+XPK boost vbp vdd vdd sg13_lv_pmos w=1u l=10u ng=1            ; two bias units, about 10 nA, 1 V/ms on 10 pF
+XPS tail tie_n boost vdd sg13_lv_pmos w=0.5u l=1u ng=1          ; off with its gate at vdd; its leak only adds to the tail
 
 * INPUT PAIR, WELL AT THE TAIL
-XPA down vlog tail tail sg13_lv_pmos w=4u l=4u ng=1            ; PMOS so vlog can sit near 45 mV
-XPB up fb tail tail sg13_lv_pmos w=4u l=4u ng=1
+* Thick oxide sets the tail about 0.25 V above vlog when fast and hot, which leaves
+* 4 UT across both the pair and the mirror with vlog at 45 mV. Each side is one
+* device because a stacked pair made the operating point fail to converge at slow.
+XPA mirror vlog tail tail sg13_hv_pmos w=20u l=10u ng=1        ; 200 um2 for matching
+XPB hold sense tail tail sg13_hv_pmos w=20u l=10u ng=1
 
-* OUTPUT MIRRORS
-* Both NMOS diodes sit in the same partly saturated state when fast and hot,
-* so most of their error is common to both paths.
-XNA1 down down down1 vss sg13_lv_nmos w=0.5u l=10u ng=1        ; L = 100 um leaks under a third of the tail at VGS = 0 when hot
-XNA2 down1 down down2 vss sg13_lv_nmos w=0.5u l=10u ng=1
-XNA3 down2 down down3 vss sg13_lv_nmos w=0.5u l=10u ng=1
-XNA4 down3 down down4 vss sg13_lv_nmos w=0.5u l=10u ng=1
-XNA5 down4 down down5 vss sg13_lv_nmos w=0.5u l=10u ng=1
-XNA6 down5 down down6 vss sg13_lv_nmos w=0.5u l=10u ng=1
-XNA7 down6 down down7 vss sg13_lv_nmos w=0.5u l=10u ng=1
-XNA8 down7 down down8 vss sg13_lv_nmos w=0.5u l=10u ng=1
-XNA9 down8 down down9 vss sg13_lv_nmos w=0.5u l=10u ng=1
-XNA10 down9 down vss vss sg13_lv_nmos w=0.5u l=10u ng=1
-XNAO1 vmean down down_out1 vss sg13_lv_nmos w=0.5u l=10u ng=1
-XNAO2 down_out1 down down_out2 vss sg13_lv_nmos w=0.5u l=10u ng=1
-XNAO3 down_out2 down down_out3 vss sg13_lv_nmos w=0.5u l=10u ng=1
-XNAO4 down_out3 down down_out4 vss sg13_lv_nmos w=0.5u l=10u ng=1
-XNAO5 down_out4 down down_out5 vss sg13_lv_nmos w=0.5u l=10u ng=1
-XNAO6 down_out5 down down_out6 vss sg13_lv_nmos w=0.5u l=10u ng=1
-XNAO7 down_out6 down down_out7 vss sg13_lv_nmos w=0.5u l=10u ng=1
-XNAO8 down_out7 down down_out8 vss sg13_lv_nmos w=0.5u l=10u ng=1
-XNAO9 down_out8 down down_out9 vss sg13_lv_nmos w=0.5u l=10u ng=1
-XNAO10 down_out9 down vss vss sg13_lv_nmos w=0.5u l=10u ng=1
-XNB1 up up up1 vss sg13_lv_nmos w=0.5u l=10u ng=1
-XNB2 up1 up up2 vss sg13_lv_nmos w=0.5u l=10u ng=1
-XNB3 up2 up up3 vss sg13_lv_nmos w=0.5u l=10u ng=1
-XNB4 up3 up up4 vss sg13_lv_nmos w=0.5u l=10u ng=1
-XNB5 up4 up up5 vss sg13_lv_nmos w=0.5u l=10u ng=1
-XNB6 up5 up up6 vss sg13_lv_nmos w=0.5u l=10u ng=1
-XNB7 up6 up up7 vss sg13_lv_nmos w=0.5u l=10u ng=1
-XNB8 up7 up up8 vss sg13_lv_nmos w=0.5u l=10u ng=1
-XNB9 up8 up up9 vss sg13_lv_nmos w=0.5u l=10u ng=1
-XNB10 up9 up vss vss sg13_lv_nmos w=0.5u l=10u ng=1
-XNBO1 pull_up up up_out1 vss sg13_lv_nmos w=0.5u l=10u ng=1
-XNBO2 up_out1 up up_out2 vss sg13_lv_nmos w=0.5u l=10u ng=1
-XNBO3 up_out2 up up_out3 vss sg13_lv_nmos w=0.5u l=10u ng=1
-XNBO4 up_out3 up up_out4 vss sg13_lv_nmos w=0.5u l=10u ng=1
-XNBO5 up_out4 up up_out5 vss sg13_lv_nmos w=0.5u l=10u ng=1
-XNBO6 up_out5 up up_out6 vss sg13_lv_nmos w=0.5u l=10u ng=1
-XNBO7 up_out6 up up_out7 vss sg13_lv_nmos w=0.5u l=10u ng=1
-XNBO8 up_out7 up up_out8 vss sg13_lv_nmos w=0.5u l=10u ng=1
-XNBO9 up_out8 up up_out9 vss sg13_lv_nmos w=0.5u l=10u ng=1
-XNBO10 up_out9 up vss vss sg13_lv_nmos w=0.5u l=10u ng=1
-XPM pull_up pull_up vdd vdd sg13_lv_pmos w=1u l=10u ng=1
-XPO vmean pull_up vdd vdd sg13_lv_pmos w=1u l=10u ng=1
+* MIRROR
+* An lv NMOS of L = 10 um leaks about 1 nA at VGS = 0 when fast and hot, so a diode
+* at 0.2 nA would sit near 0 V. The thick-oxide diode sits near 0.15 V there.
+XND1 mirror mirror mirror_mid vss sg13_hv_nmos w=40u l=10u ng=1 ; 800 um2 a side for matching
+XND2 mirror_mid mirror vss vss sg13_hv_nmos w=40u l=10u ng=1
+XNO1 hold mirror hold_mid vss sg13_hv_nmos w=40u l=10u ng=1
+XNO2 hold_mid mirror vss vss sg13_hv_nmos w=40u l=10u ng=1
 
 * HOLD CAPACITOR
-XC vmean vss cap_cmim w=81.6u l=81.6u                          ; 10 pF
+XC hold vss cap_cmim w=81.6u l=81.6u                           ; 10 pF
+
+* OUTPUT FOLLOWER
+* hold sits one follower VGS above vmean, so the mirror output keeps 4 UT when fast
+* with vmean at 45 mV. The sink then has only vmean across it. It biases the follower
+* inside the loop, so its state reaches the offset divided by the loop gain.
+XNF1 vdd hold follow1 vss sg13_lv_nmos w=0.5u l=10u ng=1       ; L = 40 um for about 0.1 V of VGS when fast
+XNF2 follow1 hold follow2 vss sg13_lv_nmos w=0.5u l=10u ng=1
+XNF3 follow2 hold follow3 vss sg13_lv_nmos w=0.5u l=10u ng=1
+XNF4 follow3 hold drive vss sg13_lv_nmos w=0.5u l=10u ng=1
+XNS1 drive vbn sink1 vss sg13_lv_nmos w=0.5u l=10u ng=1        ; four bias units give 2.5 nA
+XNS2 sink1 vbn sink2 vss sg13_lv_nmos w=0.5u l=10u ng=1
+XNS3 sink2 vbn sink3 vss sg13_lv_nmos w=0.5u l=10u ng=1
+XNS4 sink3 vbn vss vss sg13_lv_nmos w=0.5u l=10u ng=1
 
 * TIE SWITCH
 * Thick oxide on purpose. A thin-oxide NMOS with its gate at vdd draws about
 * 3 nA/um2 of gate current into vlog at 70 C, more than the hold amplifier can sink.
 XMT vlog tie vmean vss sg13_hv_nmos w=1u l=1u ng=1
+
+* FOLLOWER RELEASE
+* While the tie is closed the follower is taken off vmean and the pair senses the
+* follower output, so the loop keeps its own capacitor settled. Otherwise the follower
+* would drive vlog through the tie.
+XMS drive tie_n vmean vss sg13_hv_nmos w=1u l=1u ng=1
+XMA fb tie_n sense vss sg13_hv_nmos w=1u l=1u ng=1
+XMB drive tie sense vss sg13_hv_nmos w=1u l=1u ng=1
+XPI tie_n tie vdd vdd sg13_hv_pmos w=0.5u l=1u ng=1
+XNI tie_n tie vss vss sg13_hv_nmos w=0.5u l=1u ng=1
 
 * WIRE LOADS
 XCw1 vdd vss cparasitic c=5f
@@ -100,50 +90,19 @@ XCw17 tail9 vss cparasitic c=2f
 XCw18 tail10 vss cparasitic c=2f
 XCw19 tail11 vss cparasitic c=2f
 XCw20 tail12 vss cparasitic c=2f
-XCw21 tail13 vss cparasitic c=2f
-XCw22 tail14 vss cparasitic c=2f
-XCw23 tail15 vss cparasitic c=2f
-XCw24 tail16 vss cparasitic c=2f
-XCw25 tail17 vss cparasitic c=2f
-XCw26 tail18 vss cparasitic c=2f
-XCw27 tail vss cparasitic c=2f
-XCw28 down vss cparasitic c=2f
-XCw29 up vss cparasitic c=2f
-XCw30 pull_up vss cparasitic c=2f
-XCw31 down1 vss cparasitic c=2f
-XCw32 down2 vss cparasitic c=2f
-XCw33 down3 vss cparasitic c=2f
-XCw34 down4 vss cparasitic c=2f
-XCw35 down5 vss cparasitic c=2f
-XCw36 down6 vss cparasitic c=2f
-XCw37 down7 vss cparasitic c=2f
-XCw38 down8 vss cparasitic c=2f
-XCw39 down9 vss cparasitic c=2f
-XCw40 down_out1 vss cparasitic c=2f
-XCw41 down_out2 vss cparasitic c=2f
-XCw42 down_out3 vss cparasitic c=2f
-XCw43 down_out4 vss cparasitic c=2f
-XCw44 down_out5 vss cparasitic c=2f
-XCw45 down_out6 vss cparasitic c=2f
-XCw46 down_out7 vss cparasitic c=2f
-XCw47 down_out8 vss cparasitic c=2f
-XCw48 down_out9 vss cparasitic c=2f
-XCw49 up1 vss cparasitic c=2f
-XCw50 up2 vss cparasitic c=2f
-XCw51 up3 vss cparasitic c=2f
-XCw52 up4 vss cparasitic c=2f
-XCw53 up5 vss cparasitic c=2f
-XCw54 up6 vss cparasitic c=2f
-XCw55 up7 vss cparasitic c=2f
-XCw56 up8 vss cparasitic c=2f
-XCw57 up9 vss cparasitic c=2f
-XCw58 up_out1 vss cparasitic c=2f
-XCw59 up_out2 vss cparasitic c=2f
-XCw60 up_out3 vss cparasitic c=2f
-XCw61 up_out4 vss cparasitic c=2f
-XCw62 up_out5 vss cparasitic c=2f
-XCw63 up_out6 vss cparasitic c=2f
-XCw64 up_out7 vss cparasitic c=2f
-XCw65 up_out8 vss cparasitic c=2f
-XCw66 up_out9 vss cparasitic c=2f
+XCw21 tail vss cparasitic c=2f
+XCw22 mirror vss cparasitic c=2f
+XCw23 mirror_mid vss cparasitic c=2f
+XCw24 hold vss cparasitic c=2f
+XCw25 hold_mid vss cparasitic c=2f
+XCw26 follow1 vss cparasitic c=2f
+XCw27 follow2 vss cparasitic c=2f
+XCw28 follow3 vss cparasitic c=2f
+XCw29 drive vss cparasitic c=2f
+XCw30 sink1 vss cparasitic c=2f
+XCw31 sink2 vss cparasitic c=2f
+XCw32 sink3 vss cparasitic c=2f
+XCw33 sense vss cparasitic c=2f
+XCw34 tie_n vss cparasitic c=2f
+XCw35 boost vss cparasitic c=2f
 .ends tracker

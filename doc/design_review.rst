@@ -155,7 +155,7 @@ A third review read the built slicer with both drawn blocks and ran decode and m
    * - 23
      - The means first named for the follower's offset (smaller mirrors, thick-oxide mirrors at the old currents, a larger degenerated tail) do not reach its cause, the output stage at vmean near 45 mV, and long stacks cost CPU time in every whole-slicer deck.
      - serious
-     - FIG_TRACKER_FIX
+     - The OTA drives a node of its own, hold, with the 10 pF, and an lv NMOS source follower takes vmean from it, so the mirror's copy keeps 4 UT while vmean sits at 45 mV; one thick-oxide PMOS a side (20u/10u, 200 um2) with the wells at the tail, and thick-oxide NMOS mirror stacks of 800 um2 a side; a 13-unit tail. 36 devices, against 65 before. A switched two-unit tail charges the capacitor while the tie is closed; the error left when it stops and the tie opens is the pending row tie_release (failure note "Tracker: the capacitor is not charged when the tie opens after power-up").
      - Project rows operating_offset, operating_offset_corners and follower_headroom; tracker_stability, hold_stability and tracker_tau still hold.
    * - 24
      - CI cost. The new rows as first written would have added 3,000 to 4,500 core-seconds.

@@ -1,6 +1,10 @@
 * tracker: follower offset at 20 and 200 nA, and its time constant on a 20% step of the envelope at 20 nA
 * The command sets isum_rest from the comparator sweep.
 .param level=20n
+* The normalizer's output current through Vhold crosses zero while the tracker follows the
+* step, and at the project's abstol of 1 fA the solver stalls there at fast (timestep too
+* small on the Vhold branch). Only vlog and vmean are read here, so 10 fA serves.
+.option abstol=1e-14
 .include benches/supply.inc
 
 Xbias vdd 0 ibias vbpc vbn bias
