@@ -13,10 +13,10 @@
 * INTEGRATION
 * The search stops the transient, alters a code source and resumes. With gear integration the
 * solver stalls about 1.5 us after such a resume at slow (timestep too small, node vdd) since the
-* trim DAC's dump mirror is thick oxide; trapezoidal integration resumes cleanly. Plain
+* trim DAC's dump mirror is thick oxide; trapezoidal integration resumes there. Plain
 * trapezoidal integration stalled at a comparator edge of one mismatch sample at tt; with trtol = 1
-* in place of 7 the time step stays small enough there. Damping with xmu = 0.4 brought the stall
-* after a resume back at slow and fast.
+* in place of 7 the time step stays small enough there. The search below falls back to other
+* methods where this one stalls.
 .option method=trap trtol=1
 * START AWAY FROM THE TRIP
 * On a DC envelope the tracker balances I1 and I2, so the operating point puts the comparator
@@ -73,40 +73,70 @@ Itest 0 isum PWL(0 {-span} {first_start} {-span} {first_start+ramp} {span} {firs
 let half = supply/2
 let bit_time = 6*31.25u
 let code = vector(5)*0
-let bit = 4
 let stop_time = second_time + 50u + 2*ramp_time
 
 save v(data) v(ibias) v(d4) v(d3) v(d2) v(d1) v(d0) i(vsum) v(vlog) v(vmean)
 * SEARCH, MSB FIRST: ONE TRIAL EVERY SIX CLOCK CYCLES, AS THE LOGIC DOES
 * d4 is stored inverted, so its trial level is 0 and the others' is 1. Data high means too
 * much DAC current, which clears the trial.
-while bit >= 0
-  let keep = bit ne 4
-  let trial_start = search_time + (4 - bit)*bit_time
-  let decision = trial_start + bit_time
-  stop when time > $&trial_start
-  if bit = 4
-    tran 5u $&stop_time
-  else
-    resume
+* The solver can stall just after a resume or at a comparator edge, and which integration
+* method stalls changes from netlist to netlist. Where the transient does not reach its end,
+* the whole search runs again from the operating point with the next method: trapezoidal with
+* trtol = 1, then gear, then trapezoidal with trtol = 3. The deck prints how many it took.
+let tries = 0
+let reached = 0
+while reached = 0
+  if tries = 1
+    option method=gear trtol=7
+  end
+  if tries = 2
+    option method=trap trtol=3
+  end
+  if tries = 3
+    echo "offset: the search's transient stalled with every integration method tried"
+    quit 1
   end
   delete all
-  let level = keep*supply
-  set source = vd$&bit
-  alter $source dc = $&level
+  let code = vector(5)*0
+  alter vd4 dc = 0
+  alter vd3 dc = 0
+  alter vd2 dc = 0
+  alter vd1 dc = 0
+  alter vd0 dc = 0
+  let bit = 4
+  while bit >= 0
+    let keep = bit ne 4
+    let trial_start = search_time + (4 - bit)*bit_time
+    let decision = trial_start + bit_time
+    stop when time > $&trial_start
+    if bit = 4
+      tran 5u $&stop_time
+    else
+      resume
+    end
+    delete all
+    let level = keep*supply
+    set source = vd$&bit
+    alter $source dc = $&level
 
-  stop when time > $&decision
-  resume
-  delete all
-  let code[bit] = keep
-  if v(data)[length(v(data)) - 1] gt half
-    let code[bit] = 1 - keep
+    stop when time > $&decision
+    resume
+    delete all
+    let code[bit] = keep
+    if v(data)[length(v(data)) - 1] gt half
+      let code[bit] = 1 - keep
+    end
+    let level = code[bit]*supply
+    alter $source dc = $&level
+    let bit = bit - 1
   end
-  let level = code[bit]*supply
-  alter $source dc = $&level
-  let bit = bit - 1
+  resume
+  let tries = tries + 1
+  if time[length(time) - 1] ge stop_time - 1u
+    let reached = 1
+  end
 end
-resume
+echo "search_tries = $&tries"
 
 * THRESHOLDS OF BOTH SWEEPS
 let ib = 10n + v(ibias)[length(v(ibias)) - 1]/1G

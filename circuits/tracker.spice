@@ -2,7 +2,7 @@
 * 36 devices: 35 transistors and the hold capacitor
 
 * TAIL
-XPT1 tail1 vbp vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1          ; 13 bias units in series give 0.38 nA for 2 ms on 10 pF
+XPT1 tail1 vbp vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1          ; 13 bias units in series give about 0.46 nA at tt, 2 ms on 10 pF
 XPT2 tail2 vbp tail1 vdd sg13_lv_pmos w=0.5u l=10u ng=1
 XPT3 tail3 vbp tail2 vdd sg13_lv_pmos w=0.5u l=10u ng=1
 XPT4 tail4 vbp tail3 vdd sg13_lv_pmos w=0.5u l=10u ng=1
@@ -18,8 +18,8 @@ XPT13 tail vbp tail12 vdd sg13_lv_pmos w=0.5u l=10u ng=1
 
 * TIE BOOST
 * While the tie is closed the loop must bring the capacitor from 0 V at power-up to one
-* follower VGS above vlog before the search ends. The 0.38 nA tail slews it at 38 mV/ms,
-* about 9 ms for 0.35 V, so a second tail of two bias units joins it while the tie is closed.
+* follower VGS above vlog before the search ends. The 0.46 nA tail slews it at 46 mV/ms,
+* about 7 ms for 0.32 V, so a second tail of two bias units joins it while the tie is closed.
 XPK boost vbp vdd vdd sg13_lv_pmos w=1u l=10u ng=1            ; two bias units, about 10 nA, 1 V/ms on 10 pF
 XPS tail tie_n boost vdd sg13_lv_pmos w=0.5u l=1u ng=1          ; off with its gate at vdd; its leak only adds to the tail
 

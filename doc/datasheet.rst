@@ -103,29 +103,35 @@ the log conversion.
 Channel lengths and output conductance
 --------------------------------------
 
-Each group below shows the drain current and output conductance at the 20 nA operating point
-(hysteresis off, tie open), from benches/datasheet/devices.sp on the schematic. A stack is
+Each group below shows the drain current, the output conductance and the Early voltage (ID
+over output conductance) at the 20 nA operating point (hysteresis off, tie open), from
+benches/datasheet/devices.sp on the schematic of every block, commit bf9804e, one run a corner
+(``signoff sim signoff/datasheet/datasheet.toml devices --corner C --schematic``). A stack is
 judged at its top unit, whose own gds is divided by its gain over the unit below, so a long
-stack reads high.
+stack reads high. The lengths were chosen against the Early voltage where the drain voltage of
+the device moves with the signal or differs from that of its match.
 
-============================= ======================== ========== ============= =============
-Group                         Size                     ID at tt   gout tt       gout fast
-============================= ======================== ========== ============= =============
-log device                    2u/10u, two in series    19.5 nA    6.0 nS        5.5 nS
-I1 copy, I2 transistor        2u/10u, two in series    22.6 nA    2.7 nS        2.1 nS
-input cascode                 20u/1u                   19.5 nA    0.59 nS       0.89 nS
-normalizer input diode        4u/1u, 4 fingers         22.6 nA    0.98 nS       4.1 nS
-normalizer output pair        360u/1u, 32 fingers      5.3 nA     0.26 nS       2.4 nS
-normalizer tail               1u/10u                   10.8 nA    0.62 nS       0.43 nS
-normalizer output mirror      1u/10u, four in series   5.8 nA     1.25 nS       1.9 nS
-tracker input pair            4u/4u                    0.16 nA    5.5 pS        250 pS
-tracker tail                  0.5u/10u, 19 in series   0.31 nA    0.58 pS       1.9 pS
-comparator first stage load   1u/10u, two in series    5.4 nA     29 pS         16 pS
-bias master unit              1u/10u                   10.8 nA    0.45 nS       0.43 nS
-trim DAC leg under cascode    1u/10u and 0.3u/1u       0.07 nA    0.5 fS        3 fS
-============================= ======================== ========== ============= =============
+============================= ========================= ========= ========== ========== ======= =======
+Group                         Size                      ID tt     gout tt    gout fast  VA tt   VA fast
+============================= ========================= ========= ========== ========== ======= =======
+log device                    2u/10u, two in series     19.5 nA   6.0 nS     5.5 nS     3.2 V   3.6 V
+I1 copy, I2 transistor        2u/10u, two in series     22.6 nA   2.7 nS     2.1 nS     8.3 V   10.6 V
+input cascode                 20u/1u                    19.5 nA   0.59 nS    0.89 nS    33 V    22 V
+normalizer input diode        4u/1u, 4 fingers          22.6 nA   0.98 nS    4.1 nS     23 V    5.8 V
+normalizer output pair        360u/1u, 32 fingers       5.4 nA    0.26 nS    2.4 nS     21 V    2.1 V
+normalizer tail               1u/10u                    10.8 nA   0.62 nS    0.44 nS    17 V    25 V
+normalizer output mirror      1u/10u, four in series    5.7 nA    1.2 nS     1.8 nS     4.6 V   3.8 V
+tracker input pair, hv        20u/10u                   0.23 nA   1.6 pS     3.4 pS     143 V   82 V
+tracker mirror copy, hv       40u/10u, two in series    0.23 nA   0.84 pS    1.8 pS     274 V   155 V
+tracker tail                  0.5u/10u, 13 in series    0.46 nA   1.2 pS     1.9 pS     374 V   268 V
+tracker output follower       0.5u/10u, four in series  2.6 nA    290 pS     237 pS     9.1 V   11 V
+comparator first stage load   1u/10u, two in series     5.4 nA    29 pS      16 pS      190 V   338 V
+bias master unit              1u/10u                    10.8 nA   0.45 nS    0.43 nS    24 V    26 V
+trim DAC leg under cascode    1u/10u and 0.15u/10u      0.07 nA   1.4 fS     3.7 fS     51 kV   20 kV
+trim DAC dump copy, hv        2u/10u                    1.6 nA    17 pS      18 pS      95 V    94 V
+============================= ========================= ========= ========== ========== ======= =======
 
-The output pair and the input diodes are short (1 um) for bandwidth, so their output
+The tracker's pair and mirror are thick oxide at L = 10 um, the mirror two units in series, where the Early voltage stays above 80 V at fast; the copy's drain (hold) and the diode's differ by up to about 0.2 V, which moves the copy by about 0.13% at fast, a few hundredths of a millivolt at the input. The tracker's tail has 13 units because its current sets the time constant, and its Early voltage makes the tail current independent of vlog. The trim DAC's dump copy has its drain on isum, within about 0.12 V of its diode, so 95 V leaves it 0.13% of the dump current, about 2 pA. The output pair and the input diodes are short (1 um) for bandwidth, so their output
 conductance is high, but their drains sit at fixed voltages (the diode's own gate and the
 comparator's held input) and the error stays common to both sides. The copies of the log
 device have 20 um, because their drains sit about 0.4 V above the log device's. The copy error

@@ -21,6 +21,12 @@ Xdata_load data_load data vdd 0 sg13g2_buf_1
 Rtie tie 0 1k
 * Hysteresis off, as at the operating point of every deck
 Rhyst hyst_en 0 1k
+* START AWAY FROM THE TRIP
+* On a DC envelope the tracker balances I1 and I2, so the operating point can put the comparator
+* at its trip, where Newton, gmin and source stepping fail. 1 uA into the decision node holds
+* it at vdd (data low) for the operating point and the first microsecond, so the supply
+* currents are read from the transient, 1.9 ms into the 200 nA step, long after it stops.
+Istart 0 xcomparator.dec PWL(0 1u 1u 1u 2u 0)
 
 * ENVELOPE STEPS, 2 MS EACH, FROM THE OPERATING POINT AT 200 NA
 Ienv 0 ienv PWL(0 200n 2m 200n 2.1m 4n 4m 4n 4.1m 20n 6m 20n 6.1m 63n 8m 63n 8.1m 600n 12m 600n)
@@ -29,30 +35,43 @@ Cenv ienv 0 1p
 
 .control
 * SUPPLY CURRENT AT 200 NA
-* vectors made after an analysis vanish at the next one, so the op figures are made first
-let input_200_mv = 0
-op
-let input_200_mv = v(ienv)*1000
-let bias_na = i(vbias_supply)*1e9
-let conveyor_na = i(vconveyor_supply)*1e9
-let tracker_na = i(vtracker_supply)*1e9
-let normalizer_na = i(vnormalizer_supply)*1e9
-let comparator_na = i(vcomparator_supply)*1e9
-let dac_na = i(vdac_supply)*1e9
-let total_na = -i(vsupply)*1e9
-echo "bias_supply_na = $&bias_na"
-echo "conveyor_supply_na = $&conveyor_na"
-echo "tracker_supply_na = $&tracker_na"
-echo "normalizer_supply_na = $&normalizer_na"
-echo "comparator_supply_na = $&comparator_na"
-echo "dac_supply_na = $&dac_na"
-echo "total_supply_na = $&total_na"
+save v(ienv) v(log_drain) i(vbias_supply) i(vconveyor_supply) i(vtracker_supply) i(vnormalizer_supply)
++ i(vcomparator_supply) i(vdac_supply) i(vsupply)
+tran 10u 12m
+let bias_current = 1
+meas tran bias_current find i(vbias_supply) at=1.9m
+let bias_supply_na = bias_current*1e9
+echo "bias_supply_na = $&bias_supply_na"
+let conveyor_current = 1
+meas tran conveyor_current find i(vconveyor_supply) at=1.9m
+let conveyor_supply_na = conveyor_current*1e9
+echo "conveyor_supply_na = $&conveyor_supply_na"
+let tracker_current = 1
+meas tran tracker_current find i(vtracker_supply) at=1.9m
+let tracker_supply_na = tracker_current*1e9
+echo "tracker_supply_na = $&tracker_supply_na"
+let normalizer_current = 1
+meas tran normalizer_current find i(vnormalizer_supply) at=1.9m
+let normalizer_supply_na = normalizer_current*1e9
+echo "normalizer_supply_na = $&normalizer_supply_na"
+let comparator_current = 1
+meas tran comparator_current find i(vcomparator_supply) at=1.9m
+let comparator_supply_na = comparator_current*1e9
+echo "comparator_supply_na = $&comparator_supply_na"
+let dac_current = 1
+meas tran dac_current find i(vdac_supply) at=1.9m
+let dac_supply_na = dac_current*1e9
+echo "dac_supply_na = $&dac_supply_na"
+let total_current = 1
+meas tran total_current find i(vsupply) at=1.9m
+let total_supply_na = -total_current*1e9
+echo "total_supply_na = $&total_supply_na"
+meas tran input_200_mv find v(ienv) at=1.99m
+let input_200_mv = input_200_mv*1000
 
 * INPUT COMPLIANCE
 * A DC sweep to 600 nA lands on a second solution with the log drain near vdd, which the
 * transient from 200 nA never reaches, so the pin voltage is read at the end of each step.
-save v(ienv) v(log_drain)
-tran 10u 12m
 meas tran input_4_mv find v(ienv) at=3.99m
 meas tran input_20_mv find v(ienv) at=5.99m
 meas tran input_63_mv find v(ienv) at=7.99m

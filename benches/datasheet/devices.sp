@@ -4,6 +4,12 @@
 .include benches/controls_idle.inc
 Rtie tie 0 1k
 Rhyst hyst_en 0 1k
+* START AWAY FROM THE TRIP
+* On a DC envelope the tracker balances I1 and I2, so the operating point puts the comparator
+* at its trip, where Newton, gmin and source stepping fail. 1 uA into the decision node holds
+* it at vdd (data low). The decision cascode and copy (XM12, XM16A), whose drains are on that
+* node, then read in triode; the other groups are unaffected.
+Istart 0 xcomparator.dec PWL(0 1u 1u 1u 2u 0)
 
 Ienv 0 ienv dc 20n
 Renv ienv 0 1G
@@ -127,39 +133,51 @@ let normalizer_mn3a_early_v = id_now/gds_now
 echo "normalizer_mn3a_id_na = $&normalizer_mn3a_id_na"
 echo "normalizer_mn3a_gout_ps = $&normalizer_mn3a_gout_ps"
 echo "normalizer_mn3a_early_v = $&normalizer_mn3a_early_v"
-* input pair
-let id_now = abs(@n.xtracker.xpa.nsg13_lv_pmos[ids])
-let gds_now = @n.xtracker.xpa.nsg13_lv_pmos[gds]
+* input pair, thick oxide
+let id_now = abs(@n.xtracker.xpa.nsg13_hv_pmos[ids])
+let gds_now = @n.xtracker.xpa.nsg13_hv_pmos[gds]
 let tracker_pa_id_na = id_now*1e9
 let tracker_pa_gout_ps = gds_now*1e12
 let tracker_pa_early_v = id_now/gds_now
 echo "tracker_pa_id_na = $&tracker_pa_id_na"
 echo "tracker_pa_gout_ps = $&tracker_pa_gout_ps"
 echo "tracker_pa_early_v = $&tracker_pa_early_v"
-* output mirror, ten in series
-let id_now = abs(@n.xtracker.xnao1.nsg13_lv_nmos[ids])
-let gds_now = @n.xtracker.xnao1.nsg13_lv_nmos[gds]
-let gm_now = @n.xtracker.xnao1.nsg13_lv_nmos[gm] + @n.xtracker.xnao1.nsg13_lv_nmos[gmb]
-let gds_lower = @n.xtracker.xnao2.nsg13_lv_nmos[gds]
+* mirror copy, thick oxide, two in series
+let id_now = abs(@n.xtracker.xno1.nsg13_hv_nmos[ids])
+let gds_now = @n.xtracker.xno1.nsg13_hv_nmos[gds]
+let gm_now = @n.xtracker.xno1.nsg13_hv_nmos[gm] + @n.xtracker.xno1.nsg13_hv_nmos[gmb]
+let gds_lower = @n.xtracker.xno2.nsg13_hv_nmos[gds]
 let gds_now = gds_now*gds_lower/(gm_now + gds_now + gds_lower)
-let tracker_nao1_id_na = id_now*1e9
-let tracker_nao1_gout_ps = gds_now*1e12
-let tracker_nao1_early_v = id_now/gds_now
-echo "tracker_nao1_id_na = $&tracker_nao1_id_na"
-echo "tracker_nao1_gout_ps = $&tracker_nao1_gout_ps"
-echo "tracker_nao1_early_v = $&tracker_nao1_early_v"
-* tail, nineteen in series
-let id_now = abs(@n.xtracker.xpt19.nsg13_lv_pmos[ids])
-let gds_now = @n.xtracker.xpt19.nsg13_lv_pmos[gds]
-let gm_now = @n.xtracker.xpt19.nsg13_lv_pmos[gm] + @n.xtracker.xpt19.nsg13_lv_pmos[gmb]
-let gds_lower = @n.xtracker.xpt18.nsg13_lv_pmos[gds]
+let tracker_no1_id_na = id_now*1e9
+let tracker_no1_gout_ps = gds_now*1e12
+let tracker_no1_early_v = id_now/gds_now
+echo "tracker_no1_id_na = $&tracker_no1_id_na"
+echo "tracker_no1_gout_ps = $&tracker_no1_gout_ps"
+echo "tracker_no1_early_v = $&tracker_no1_early_v"
+* tail, thirteen in series
+let id_now = abs(@n.xtracker.xpt13.nsg13_lv_pmos[ids])
+let gds_now = @n.xtracker.xpt13.nsg13_lv_pmos[gds]
+let gm_now = @n.xtracker.xpt13.nsg13_lv_pmos[gm] + @n.xtracker.xpt13.nsg13_lv_pmos[gmb]
+let gds_lower = @n.xtracker.xpt12.nsg13_lv_pmos[gds]
 let gds_now = gds_now*gds_lower/(gm_now + gds_now + gds_lower)
-let tracker_pt19_id_na = id_now*1e9
-let tracker_pt19_gout_ps = gds_now*1e12
-let tracker_pt19_early_v = id_now/gds_now
-echo "tracker_pt19_id_na = $&tracker_pt19_id_na"
-echo "tracker_pt19_gout_ps = $&tracker_pt19_gout_ps"
-echo "tracker_pt19_early_v = $&tracker_pt19_early_v"
+let tracker_pt13_id_na = id_now*1e9
+let tracker_pt13_gout_ps = gds_now*1e12
+let tracker_pt13_early_v = id_now/gds_now
+echo "tracker_pt13_id_na = $&tracker_pt13_id_na"
+echo "tracker_pt13_gout_ps = $&tracker_pt13_gout_ps"
+echo "tracker_pt13_early_v = $&tracker_pt13_early_v"
+* output follower, four in series
+let id_now = abs(@n.xtracker.xnf1.nsg13_lv_nmos[ids])
+let gds_now = @n.xtracker.xnf1.nsg13_lv_nmos[gds]
+let gm_now = @n.xtracker.xnf1.nsg13_lv_nmos[gm] + @n.xtracker.xnf1.nsg13_lv_nmos[gmb]
+let gds_lower = @n.xtracker.xnf2.nsg13_lv_nmos[gds]
+let gds_now = gds_now*gds_lower/(gm_now + gds_now + gds_lower)
+let tracker_nf1_id_na = id_now*1e9
+let tracker_nf1_gout_ps = gds_now*1e12
+let tracker_nf1_early_v = id_now/gds_now
+echo "tracker_nf1_id_na = $&tracker_nf1_id_na"
+echo "tracker_nf1_gout_ps = $&tracker_nf1_gout_ps"
+echo "tracker_nf1_early_v = $&tracker_nf1_early_v"
 * first stage
 let id_now = abs(@n.xcomparator.xm1.nsg13_lv_nmos[ids])
 let gds_now = @n.xcomparator.xm1.nsg13_lv_nmos[gds]
@@ -250,5 +268,14 @@ let trim_dac_m23_early_v = id_now/gds_now
 echo "trim_dac_m23_id_na = $&trim_dac_m23_id_na"
 echo "trim_dac_m23_gout_ps = $&trim_dac_m23_gout_ps"
 echo "trim_dac_m23_early_v = $&trim_dac_m23_early_v"
+* dump mirror copy, thick oxide, drain on isum
+let id_now = abs(@n.xtrim_dac.xm55.nsg13_hv_nmos[ids])
+let gds_now = @n.xtrim_dac.xm55.nsg13_hv_nmos[gds]
+let trim_dac_m55_id_na = id_now*1e9
+let trim_dac_m55_gout_ps = gds_now*1e12
+let trim_dac_m55_early_v = id_now/gds_now
+echo "trim_dac_m55_id_na = $&trim_dac_m55_id_na"
+echo "trim_dac_m55_gout_ps = $&trim_dac_m55_gout_ps"
+echo "trim_dac_m55_early_v = $&trim_dac_m55_early_v"
 .endc
 .end

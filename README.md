@@ -8,7 +8,7 @@ Baseband data slicer for an on-off keyed wake-up receiver, in IHP SG13G2. It dec
   ienv --> [ conveyor ]---vlog--------+          [ bias tree ]---> every block
               |   i1   i2 <--vmean-+  |
               v   v                |  v
-         [ normalizer ]         [ tracker ]   OTA follower on 10 pF, tie switch
+         [ normalizer ]         [ tracker ]   OTA on 10 pF, source follower, tie switch
               | IB (I1 - I2)/(I1 + I2)  ^ tie
               v                         |
             isum <-- [ trim DAC ] <-----+---- code -- [ trim logic ] <-- clk rst_n trim_en test_tie
@@ -84,7 +84,7 @@ The conveyor covers 8954 um2 with 357 fF of extracted wiring, and the normalizer
 
 The log device's gate (vlog) itself sits at 120 mV (tt), 179 mV (slow) and 45 mV (fast) at 4 nA, because the kit's lv NMOS threshold is that low when fast and hot; the design holds the device's drain instead, which is what keeps it saturated (design review, finding 4). The transfer bench sweeps I1 from a tenth to ten times I2 at 20, 63 and 200 nA with the trim DAC at mid-scale, so its error includes the untrimmed offset of the normalizer and the comparator, and its worst points lie outside the span of the pattern.
 
-How the benches run: decode, offset, power and flatness start from ngspice's operating point at the mean envelope. The logic resets hyst_en to 0, which is also what its bridges give at the operating point, so Newton solves the slicer with the comparator free of its bistable loop, and the hysteresis comes on at the first clock edge after reset. Only startup and conveyor_startup ramp the supply from zero, because start-up is what they show. normalizer_op and comparator_decision at slow and one or two points of the transfer sweep next to the comparator's trip still fall back to a transient operating point, which runs 3 ms there: with the hysteresis off, Newton, gmin and source stepping do not converge at those points, and this stays a known limitation of the decks. One of the offset deck's 20 mismatch samples (sample 5 in the clean-clone runs on commits 7c52b81 and 209861a) also misses Newton, gmin and source stepping despite the deck's starting guess and takes ngspice's 10 us transient operating point; the deck then runs 0.2 ms before its first test-current sweep, and that sample's trimmed offset (-0.62% of IB) lies among the others (failure notes "Whole slicer: no DC operating point with the hysteresis on" and "Normalizer: slow operating point lost after extraction"). The clock enters the trim logic through its bridge alone and runs only where the logic acts: in decode from about one cycle before the enable to just after the search, in startup from three cycles before the enable, and in power from one cycle before the enable through the averaging window. The trim logic runs as RTL in Icarus through ngspice's d_cosim, with kit sg13g2_buf_1 cells on transistors at its other boundary pins. The offset deck does not run the logic: its control section makes the same successive search (six clock cycles a bit, the same decision rule) by altering the code sources while the transient is stopped, because the clocked logic cost about a minute a sample; decode and startup trim through the logic. All decks use reltol=1e-4, Gear, abstol=1e-15 and chgtol=1e-16, which suit currents of tens of picoamps.
+How the benches run: decode, offset, power, flatness and bandwidth start from ngspice's operating point at the mean envelope. On a DC envelope the tracker balances I1 and I2, so that operating point puts the comparator at its trip, where Newton, gmin and source stepping fail; these decks inject 1 uA into the comparator's decision node for the operating point and the first microsecond (Istart), which holds data low, and the transient releases it (failure note "Whole slicer: the operating point sits at the comparator's trip"). The logic resets hyst_en to 0, which is also what its bridges give at the operating point, and the hysteresis comes on at the first clock edge after reset. Only startup and conveyor_startup ramp the supply from zero, because start-up is what they show. normalizer_op, comparator_decision at slow and one or two points of the transfer sweep next to the comparator's trip fall back to a transient operating point, which runs 3 ms there. The clock enters the trim logic through its bridge alone and runs only where the logic acts: in decode from about one cycle before the enable to just after the search, in startup from three cycles before the enable, and in power from one cycle before the enable through the averaging window. The trim logic runs as RTL in Icarus through ngspice's d_cosim, with kit sg13g2_buf_1 cells on transistors at its other boundary pins. The offset deck does not run the logic: its control section makes the same successive search (six clock cycles a bit, the same decision rule) by altering the code sources while the transient is stopped, because the clocked logic cost about a minute a sample; decode and startup trim through the logic. After each search it reads the threshold that a run meets from two operating points with the tie open. All decks use reltol=1e-4, abstol=1e-15 and chgtol=1e-16, which suit currents of tens of picoamps, and Gear integration, except the offset and flatness decks, which use trapezoidal integration with trtol=1 because Gear stalled there after a resume and at a comparator edge at slow, and the model bench's tracker deck, which reads only voltages and runs at abstol=1e-14.
 
 Each block's shortest benches were also run once outside CI at the crossings of the specification's ranges (doc/crossings.rst).
 

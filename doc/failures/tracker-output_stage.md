@@ -15,7 +15,7 @@ The architecture named three means: a second gain stage, a larger input pair whe
 - The OTA's output is a node of its own, hold, with the 10 pF on it. An lv NMOS source follower (four 0.5u/10u units in series) takes vmean from hold with a 2.5 nA sink of four bias units, so hold sits one follower VGS above vmean and the mirror's copy keeps 4 UT there. The follower sits inside the loop, so its VGS and the sink do not reach the offset except divided by the loop gain; the sink alone has only vmean across it (45 mV at fast and 4 nA), which the loop absorbs.
 - The input pair is one thick-oxide PMOS a side, 20u/10u (200 um2), with the wells at the tail. Thick oxide puts the tail about 0.25 V above vlog when fast and hot, so the pair and the mirror both keep 4 UT with vlog at 45 mV.
 - The mirror is thick-oxide NMOS, two 40u/10u units in series a side (800 um2 a side). Its diode sits near 0.15 V when fast and hot, where an lv diode would sit near 0 V.
-- The tail is 13 bias units in series, 0.38 nA, which sets the time constant near 2 ms on 10 pF. The tie switch keeps its thick oxide; three more thick-oxide switches take the follower off vmean while the tie is closed and let the pair sense the follower's own output then, so the loop keeps its capacitor settled during the search. A switched two-unit tail joins while the tie is closed (see the note "Tracker: the capacitor is not charged when the tie opens after power-up").
+- The tail is 13 bias units in series, about 0.46 nA at tt (datasheet devices bench), which sets the time constant near 2 ms on 10 pF. The tie switch keeps its thick oxide; three more thick-oxide switches take the follower off vmean while the tie is closed and let the pair sense the follower's own output then, so the loop keeps its capacitor settled during the search. A switched two-unit tail joins while the tie is closed (see the note "Tracker: the capacitor is not charged when the tie opens after power-up").
 
 Figures, all schematic. Offset deck, nominal, one run a corner (`signoff sim signoff/slicer.toml offset --corner tt,slow,fast --samples 0`): vmean - vlog -0.20, -0.13 and -0.15 mV at 20 nA and -0.30, -0.18 and -0.58 mV at 200 nA at tt, slow and fast; operating threshold -0.46, +1.08 and -0.68% of IB. Over the 20 mismatch samples at tt (`--samples 20`) the operating threshold spans -1.52 to +2.20% of IB and vmean - vlog -1.68 to +0.91 mV at 20 nA (mean -0.27 mV, sigma 0.58 mV) and -1.78 to +0.81 mV at 200 nA. Tracker bench (`signoff sim signoff/slicer.toml tracker_loop --corner tt,slow,fast --at ienv=4n,20n`): headroom over 4 UT across the pair and mirror stacks 103.5/94.9 mV at tt, 144.6/137.3 mV at slow and 22.3/30.4 mV at fast (4 nA/20 nA), phase margin 85.3 to 87.6 degrees, time constant 1.81 to 2.42 ms.
 
