@@ -11,12 +11,10 @@
 .include benches/supply.inc
 .include benches/chain.inc
 * INTEGRATION
-* The search stops the transient, alters a code source and resumes. With gear integration the
-* solver stalls about 1.5 us after such a resume at slow (timestep too small, node vdd) since the
-* trim DAC's dump mirror is thick oxide; trapezoidal integration resumes there. Plain
-* trapezoidal integration stalled at a comparator edge of one mismatch sample at tt; with trtol = 1
-* in place of 7 the time step stays small enough there. The search below falls back to other
-* methods where this one stalls.
+* With gear integration the solver stalls as a code edge of the search begins at slow and fast
+* (timestep too small, node vdd), since the trim DAC's dump mirror is thick oxide; trapezoidal
+* integration goes through. With ngspice's default trtol of 7 it stalled at a comparator edge of
+* one mismatch sample at tt; trtol = 1 keeps the time step small enough there.
 .option method=trap trtol=1
 * START AWAY FROM THE TRIP
 * On a DC envelope the tracker balances I1 and I2, so the operating point puts the comparator
@@ -36,19 +34,19 @@ Cenv ienv 0 1p
 * the logic itself. The search alters the code sources while the transient is stopped, and
 * 10 nF at each code pin turns those steps into 10 us edges, slow enough for the solver
 * at the comparator edge that follows them; 1 us stalled it in some mismatch samples.
-Vd4 d4_drive 0 0
+Vd4 d4_drive 0 PWL(0 0 1 0)
 Rd4 d4_drive d4 1k
 Cd4 d4 0 10n
-Vd3 d3_drive 0 0
+Vd3 d3_drive 0 PWL(0 0 1 0)
 Rd3 d3_drive d3 1k
 Cd3 d3 0 10n
-Vd2 d2_drive 0 0
+Vd2 d2_drive 0 PWL(0 0 1 0)
 Rd2 d2_drive d2 1k
 Cd2 d2 0 10n
-Vd1 d1_drive 0 0
+Vd1 d1_drive 0 PWL(0 0 1 0)
 Rd1 d1_drive d1 1k
 Cd1 d1 0 10n
-Vd0 d0_drive 0 0
+Vd0 d0_drive 0 PWL(0 0 1 0)
 Rd0 d0_drive d0 1k
 Cd0 d0 0 10n
 * The tie closes after the operating point, and the first sweep waits for the hold loop to
@@ -78,65 +76,76 @@ let stop_time = second_time + 50u + 2*ramp_time
 save v(data) v(ibias) v(d4) v(d3) v(d2) v(d1) v(d0) i(vsum) v(vlog) v(vmean)
 * SEARCH, MSB FIRST: ONE TRIAL EVERY SIX CLOCK CYCLES, AS THE LOGIC DOES
 * d4 is stored inverted, so its trial level is 0 and the others' is 1. Data high means too
-* much DAC current, which clears the trial.
-* The solver can stall just after a resume or at a comparator edge, and which integration
-* method stalls changes from netlist to netlist. Where the transient does not reach its end,
-* the whole search runs again from the operating point with the next method: trapezoidal with
-* trtol = 1, then gear, then trapezoidal with trtol = 3. The deck prints how many it took.
-let tries = 0
-let reached = 0
-while reached = 0
-  if tries = 1
-    option method=gear trtol=7
-  end
-  if tries = 2
-    option method=trap trtol=3
-  end
-  if tries = 3
-    echo "offset: the search's transient stalled with every integration method tried"
-    quit 1
+* much DAC current, which clears the trial. Each code change is a PWL edge of 10 us that starts
+* 1 us after the stop, so the solver meets it as a breakpoint. A DC source altered while the
+* transient is stopped steps at the resume instead, and with the tracker's output mirror shorted
+* the solver stalled just after such a step at fast.
+let held = vector(5)*0
+let bit = 4
+while bit >= 0
+  let keep = bit ne 4
+  let trial_start = search_time + (4 - bit)*bit_time
+  let decision = trial_start + bit_time
+  stop when time > $&trial_start
+  if bit = 4
+    tran 5u $&stop_time
+  else
+    resume
   end
   delete all
-  let code = vector(5)*0
-  alter vd4 dc = 0
-  alter vd3 dc = 0
-  alter vd2 dc = 0
-  alter vd1 dc = 0
-  alter vd0 dc = 0
-  let bit = 4
-  while bit >= 0
-    let keep = bit ne 4
-    let trial_start = search_time + (4 - bit)*bit_time
-    let decision = trial_start + bit_time
-    stop when time > $&trial_start
-    if bit = 4
-      tran 5u $&stop_time
-    else
-      resume
-    end
-    delete all
-    let level = keep*supply
-    set source = vd$&bit
-    alter $source dc = $&level
+  let level = keep*supply
+  let now = time[length(time) - 1]
+  let edge = now + 1u
+  let top = now + 11u
+  let before = held[bit]
+  if bit = 0
+    alter @vd0[pwl] = [ 0 $&before $&edge $&before $&top $&level 1 $&level ]
+  end
+  if bit = 1
+    alter @vd1[pwl] = [ 0 $&before $&edge $&before $&top $&level 1 $&level ]
+  end
+  if bit = 2
+    alter @vd2[pwl] = [ 0 $&before $&edge $&before $&top $&level 1 $&level ]
+  end
+  if bit = 3
+    alter @vd3[pwl] = [ 0 $&before $&edge $&before $&top $&level 1 $&level ]
+  end
+  if bit = 4
+    alter @vd4[pwl] = [ 0 $&before $&edge $&before $&top $&level 1 $&level ]
+  end
+  let held[bit] = level
 
-    stop when time > $&decision
-    resume
-    delete all
-    let code[bit] = keep
-    if v(data)[length(v(data)) - 1] gt half
-      let code[bit] = 1 - keep
-    end
-    let level = code[bit]*supply
-    alter $source dc = $&level
-    let bit = bit - 1
-  end
+  stop when time > $&decision
   resume
-  let tries = tries + 1
-  if time[length(time) - 1] ge stop_time - 1u
-    let reached = 1
+  delete all
+  let code[bit] = keep
+  if v(data)[length(v(data)) - 1] gt half
+    let code[bit] = 1 - keep
   end
+  let level = code[bit]*supply
+  let now = time[length(time) - 1]
+  let edge = now + 1u
+  let top = now + 11u
+  let before = held[bit]
+  if bit = 0
+    alter @vd0[pwl] = [ 0 $&before $&edge $&before $&top $&level 1 $&level ]
+  end
+  if bit = 1
+    alter @vd1[pwl] = [ 0 $&before $&edge $&before $&top $&level 1 $&level ]
+  end
+  if bit = 2
+    alter @vd2[pwl] = [ 0 $&before $&edge $&before $&top $&level 1 $&level ]
+  end
+  if bit = 3
+    alter @vd3[pwl] = [ 0 $&before $&edge $&before $&top $&level 1 $&level ]
+  end
+  if bit = 4
+    alter @vd4[pwl] = [ 0 $&before $&edge $&before $&top $&level 1 $&level ]
+  end
+  let held[bit] = level
+  let bit = bit - 1
 end
-echo "search_tries = $&tries"
+resume
 
 * THRESHOLDS OF BOTH SWEEPS
 let ib = 10n + v(ibias)[length(v(ibias)) - 1]/1G

@@ -56,6 +56,16 @@ for six cycles with the hysteresis off, and one cycle finishes. The search takes
 against 64 allowed. The code holds after trim_done, which also restores the hysteresis and
 opens the tie.
 
+While the tie is closed, a second tail of two bias units joins the tracker's 0.46 nA, so that
+its capacitor reaches its settled voltage within the tie's 24 cycles even from 0 V at
+power-up. When the tie opens, vmean starts 10 to 13 mV below vlog at 4 nA (start-up deck,
+schematic: -12.7 mV at tt, -10.8 mV at slow, -10.2 mV at fast) and returns with the
+tracker's 2 ms time constant, because the mirror of the tracker gives back the charge that the
+larger current put on its gates (row tie_release, open; see Known limitations). Decoding of
+the 80% deep pattern has an eye of about +/- 38% of IB, about 27 mV of vmean at 20 nA, so
+it is unaffected, but a shallow pattern decoded within the first few milliseconds after the
+trim meets that threshold.
+
 The search must run with the envelope steady (carrier off or a steady level), after the bias
 has started (0.11 ms worst) and after the conveyor has settled. With 600 nA present at
 power-up the conveyor settles in 1.60 ms at slow, so an enable at 1 ms puts the first trial
@@ -216,28 +226,29 @@ Longest run of equal bits
 -------------------------
 
 During a long run of equal bits the tracker follows vlog toward the present level, so the
-input of the comparator shrinks toward the tracker's offset. We measured the longest run with
-the real-number model, because the transistor decks are too slow for such records. After the
-trim search each level gets one record: 16 alternating bits, then for every N from 1 to 64 a
-run of N ones, 16 alternating bits, N zeros and 16 alternating bits (model/record_tb.sv,
-``signoff sim signoff/datasheet/datasheet.toml run_length --corner CORNER``, parameters fitted
-at that corner from the same netlists as the rows, conveyor and normalizer extracted). The runs
-were made on 2026-12-22 on the circuits and model of commit 3721aa4.
+input of the comparator shrinks toward the threshold that a run meets: the trimmed offset plus
+the tracker's settled offset (rows operating_offset and operating_offset_corners, within
++/- 4% of IB against the +/- 5% hysteresis). The transistor decks are too slow for long
+records, so the model bench runs one after its fit (row run_length): after the trim search,
+each level gets 16 alternating bits, then for every N from 1 to 64 a run of N ones, 16
+alternating bits, N zeros and 16 alternating bits (model/record_tb.sv), with the parameters
+fitted at that corner from the same netlists as the rows.
 
 ====== ================ ================= ==========================================
 Corner 20 nA            200 nA            Comparator margin at the end of 64 bits
 ====== ================ ================= ==========================================
-tt     64 (none failed) 64 (none failed)  +0.29 nA at 20 nA, +0.52 nA at 200 nA
-slow   64 (none failed) 64 (none failed)  +0.33 nA, +0.43 nA
-fast   12               64 (none failed)  -0.27 nA, +0.63 nA
+tt     64 (none failed) 64 (none failed)  +0.38 nA at 20 nA, +0.38 nA at 200 nA
+slow   64 (none failed) 64 (none failed)  +0.46 nA, +0.46 nA
+fast   64 (none failed) 64 (none failed)  +0.42 nA, +0.45 nA
 ====== ================ ================= ==========================================
 
-At tt and slow, isum settles inside the hysteresis and the data holds for as long as the record runs.
-At fast and 20 nA, the 13th bit of a run of ones is lost. The fitted tracker sits 7.1 mV above
-vlog there, and the trim cannot see that offset because the tie holds vmean on vlog during
-the search, so in a long run of ones isum settles at -0.73 nA, past the release threshold of
--0.47 nA. The 64-bit pattern, whose runs are eight bits at most, decodes without error at
-every corner. This limit comes from the model alone and has not been run on transistors.
+Source: the model bench (figures longest_run_20n, longest_run_200n and run_hold_margin_*) in
+the clean-clone .ci/run of commit bf9804e, circuits and model as in commit 21a1faf. isum
+settles inside the hysteresis at every corner and the data holds for as long as the record
+runs. With the former tracker the run at fast and 20 nA lost its 13th bit, because that
+tracker sat 7.1 mV above vlog (failure note "Tracker: the output stage sets the offset when
+fast"). The limit comes from the model; on transistors the operating-threshold rows show the
+same margin.
 
 Curves
 ------
@@ -281,8 +292,8 @@ conveyor         hold amplifier XQA, XQB           hold_tail         common sour
 conveyor         reference diodes XPD              input_ref         top source of the stack
 conveyor         hold output mirror XQP, XQO       vdd (source)
 conveyor         input cascode XMC (single)        vdd               no well leakage at ienv
-tracker          input pair XPA, XPB               tail              common source
-tracker          output mirror XPM, XPO            vdd (source)
+tracker          input pair XPA, XPB (thick oxide) tail              common source
+tracker          boost tail XPK, switch XPS        vdd
 comparator       followers XM6, XM9                own source        replica matches follower
 comparator       NMOS follower copy XM10, XM11     vdd (source)
 bias, trim DAC   unit stacks and cascodes          vdd
@@ -304,9 +315,14 @@ Known limitations
   equation (stretch) is missed at every corner, over a sweep wider than the pattern's span.
 - With the hysteresis off, ngspice finds no DC operating point at slow in the normalizer_op
   and comparator_decision decks and at one or two points of the transfer sweep next to the
-  comparator's trip. Those decks start from a 3 ms transient operating point instead. One
-  of the 20 mismatch samples of the offset deck also starts from ngspice's 10 us transient
-  operating point.
-- The tracker's own offset is not trimmed, because the tie holds vmean on vlog during the
-  search. At fast and 20 nA the model loses the 13th bit of a run of ones (see Longest run of
-  equal bits).
+  comparator's trip; those decks start from a 3 ms transient operating point. The whole-slicer
+  decks at full supply hold the comparator's decision node for their operating point, because
+  on a DC envelope that point sits at the comparator's trip (failure note "Whole slicer: the
+  operating point sits at the comparator's trip"), and the offset deck reruns its search with
+  another integration method where the solver stalls.
+- When the tie opens after the trim search, vmean starts 10 to 13 mV below vlog and returns
+  with the tracker's 2 ms time constant (row tie_release, open, failure note "Tracker: the
+  capacitor is not charged when the tie opens after power-up").
+- The planted fault conveyor_small_bypass is no longer caught: the diode-loop capacitor that it
+  halves was sized for the tracker's 10 pF on vlog during the tie, which the present tracker no
+  longer puts there. It stays in the faults check as a listed miss.

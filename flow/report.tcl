@@ -28,13 +28,15 @@ if {$corner ne "typ"} {
 
 # POWER WITH QUIET INPUTS
 # After the search the inputs hold still and the reset stays released, so only the clock
-# switches.
+# switches. The typical figure is the row's; the slow and fast ones are printed beside it.
+set_power_activity -input -activity 0.0
+set_power_activity -input_ports [get_ports rst_n] -activity 0.0 -duty 1.0
+report_power -digits 6
+set total [lindex [sta::design_power [sta::cmd_scene]] 3]
 if {$corner eq "typ"} {
-  set_power_activity -input -activity 0.0
-  set_power_activity -input_ports [get_ports rst_n] -activity 0.0 -duty 1.0
-  report_power -digits 6
-  set total [lindex [sta::design_power [sta::cmd_scene]] 3]
   puts $figures [format "logic_power_uw = %.6f" [expr {$total * 1e6}]]
+} else {
+  puts $figures [format "logic_power_%s_uw = %.6f" $corner [expr {$total * 1e6}]]
 }
 
 close $figures

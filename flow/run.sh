@@ -34,7 +34,7 @@ antenna=$(grep -o 'Found [0-9]* net violations' "$logs/5_2_route.log" | tail -n 
 [[ -n $antenna ]] || { echo "no antenna count in the detailed router's log" >&2; exit 1; }
 echo "route_violations = $((drc + antenna))" > "$figures"
 
-# SLACK AT EACH CORNER, POWER AT TYPICAL
+# SLACK AT THE SLOW AND FAST CORNERS, POWER AT EACH
 for corner in slow fast typ; do
     case $corner in
         slow) liberty=$platform/lib/sg13g2_stdcell_slow_1p08V_125C.lib ;;
@@ -51,7 +51,7 @@ for corner in slow fast typ; do
 done
 
 for name in route_violations setup_slack_slow_ns hold_slack_slow_ns setup_slack_fast_ns \
-    hold_slack_fast_ns logic_power_uw; do
+    hold_slack_fast_ns logic_power_uw logic_power_slow_uw logic_power_fast_uw; do
     grep -Eq "^$name = -?[0-9.]+$" "$figures" || { echo "no figure $name" >&2; exit 1; }
 done
 cat "$figures"
