@@ -40,11 +40,12 @@ Specification rows
 The rows that are printed but missed are stretch rows, except normalizer_error, which is open
 (see Known limitations below).
 
+The table comes from the clean-clone .ci/run of commit 24e4c15 (scripts/datasheet_rows.py).
 The sections below that come from benches/datasheet (hysteresis, output conductance,
 compliance, supply current, hot leakage, noise and recovery) were run with ``signoff sim
-signoff/datasheet/datasheet.toml``, the runs that ``make datasheet`` makes, on the decks of
-commit 41dceff, whose circuits, layouts, model and decks are those of commit 3721aa4. Each
-section names its deck, and the blocks are simulated as in the rows unless it says otherwise.
+signoff/datasheet/datasheet.toml``, the runs that ``make datasheet`` makes, on commit 24e4c15.
+Each section names its deck, and the blocks are simulated as in the rows unless it
+says otherwise.
 
 Trim sequence
 -------------
@@ -83,13 +84,33 @@ slower one.
 =========== ============= ============ ================ ==========================
 Corner      Width, 10 ms  Width, 5 ms  Delay share      Midpoint (untrimmed)
 =========== ============= ============ ================ ==========================
-tt          9.59% of IB   10.03%       4.6%             +1.17%
-slow        9.62%         10.07%       4.7%             +1.11%
-fast        9.59%         9.89%        3.2%             +6.25%
+tt          9.61% of IB   9.99%        3.9%             +0.71%
+slow        9.53%         9.89%        3.7%             +0.76%
+fast        9.75%         10.07%       3.3%             +4.57%
 =========== ============= ============ ================ ==========================
 
 Source: deck benches/datasheet/hysteresis.sp by ``signoff sim signoff/datasheet/datasheet.toml
-hysteresis``, commit 41dceff, conveyor and normalizer extracted, other blocks schematic.
+hysteresis``, commit 24e4c15, conveyor and normalizer extracted, other blocks schematic.
+
+Threshold in operation
+----------------------
+
+The trim nulls the comparator and the normalizer with the tie closed. In a run of equal bits
+the envelope is DC and the tie open, so the threshold that the run meets adds the tracker's
+settled offset (vmean - vlog) to the trimmed one. The offset deck reads it after each search
+from two operating points at 20 and 200 nA: -1.52% to +2.20% of IB over the 20 mismatch
+samples at tt and -0.46%, +1.07% and -0.69% without mismatch at tt, slow and fast (rows
+operating_offset and operating_offset_corners, clean-clone run of commit 24e4c15), inside the
++/- 5% hysteresis. The tracker's own vmean - vlog there is -0.20, -0.13 and -0.15 mV at 20 nA
+and -0.30, -0.18 and -0.58 mV at 200 nA.
+
+The log devices leave weak inversion above a few tens of nA, so on a balanced pattern I2 sits
+above the geometric mean and the centre of the eye, half of ones plus zeros, moves with the
+level: -1.95%, -1.92% and -1.40% of IB from 20 to 200 nA at tt, slow and fast, and -3.07%,
+-2.95% and -2.01% at 600 nA (flatness deck, rows threshold_shift and threshold_shift_600). The
+flatness deck starts each level from the operating point at the pattern's mean and runs 8 ms,
+about four tracker time constants, so these figures hold the part of the shift that builds up
+in that time; the plan's hand estimate for the settled shift at 200 nA is about -2.4% of IB.
 
 kappa and eta
 -------------
@@ -106,7 +127,7 @@ normalizer output pair (PMOS)   0.811 / 0.984  0.822 / 0.988  0.780 / 0.965
 =============================== ============== ============== ==============
 
 Source: the model command bench (scripts/model_bench.py) in the clean-clone .ci/run of commit
-3721aa4, at each corner. The NMOS devices leave weak inversion above a few tens of nA at their drawn size
+24e4c15, at each corner. The NMOS devices leave weak inversion above a few tens of nA at their drawn size
 (kappa falls from 0.80 at 4 nA to about 0.45 at 200 nA), so the model uses an EKV law for
 the log conversion.
 
@@ -115,7 +136,7 @@ Channel lengths and output conductance
 
 Each group below shows the drain current, the output conductance and the Early voltage (ID
 over output conductance) at the 20 nA operating point (hysteresis off, tie open), from
-benches/datasheet/devices.sp on the schematic of every block, commit bf9804e, one run a corner
+benches/datasheet/devices.sp on the schematic of every block, commit 24e4c15, one run a corner
 (``signoff sim signoff/datasheet/datasheet.toml devices --corner C --schematic``). A stack is
 judged at its top unit, whose own gds is divided by its gain over the unit below, so a long
 stack reads high. The lengths were chosen against the Early voltage where the drain voltage of
@@ -152,7 +173,7 @@ Input compliance
 ----------------
 
 The ienv pin voltage, read at the end of 2 ms steps of the envelope in a transient from the
-operating point at 200 nA (benches/datasheet/blocks.sp, conveyor extracted):
+operating point at 200 nA (benches/datasheet/blocks.sp, commit 24e4c15, conveyor extracted):
 
 ====== ======== ======== ======== ======== ========
 Corner 4 nA     20 nA    63 nA    200 nA   600 nA
@@ -169,7 +190,9 @@ conveyor_startup row shows that a supply ramp with 600 nA present does not eithe
 Supply current by block
 -----------------------
 
-At the operating point with a 200 nA DC envelope, hysteresis off (benches/datasheet/blocks.sp).
+With a 200 nA DC envelope, hysteresis off, 1.9 ms into a transient from the operating point
+(benches/datasheet/blocks.sp, commit 24e4c15). The tracker's 2.5 nA follower sink is most of
+its share.
 I1 and I2 flow from vdd through the normalizer's input diodes into the conveyor's copies, so
 they are counted under the normalizer.
 
@@ -178,11 +201,11 @@ Block        tt        slow      fast
 ============ ========= ========= =========
 bias         34.7 nA   33.3 nA   36.2 nA
 conveyor     3.0 nA    2.5 nA    4.2 nA
-tracker      0.65 nA   0.59 nA   0.87 nA
-normalizer   450.7 nA  447.0 nA  451.8 nA
-comparator   27.9 nA   11.6 nA   47.2 nA
+tracker      3.2 nA    3.0 nA    3.5 nA
+normalizer   452.0 nA  446.4 nA  454.9 nA
+comparator   22.2 nA   11.7 nA   39.1 nA
 trim DAC     3.7 nA    3.3 nA    22.2 nA
-total        520.8 nA  498.3 nA  569.7 nA
+total        518.8 nA  500.2 nA  567.3 nA
 ============ ========= ========= =========
 
 The trim logic's routed gates draw 0.088 uW at tt with the 32 kHz clock running, from OpenSTA
@@ -192,35 +215,38 @@ Hot leakage
 -----------
 
 At ff and 70 C with no envelope, the I1 copy still carries 1.90 nA and the I2 transistor
-4.72 nA, with vlog at 15 mV (tt: 0.10 nA and 0.16 nA). At 4 nA the copy gives 4.24 nA at
-fast against 4.05 nA at tt. The tie switch leaks 0.24 pA when off, and the tracker sits
-19.7 mV above vlog at 4 nA (1.8 mV at tt). The trim DAC's off switches are printed by the
-dac_steps bench at every corner. Source: benches/datasheet/leakage.sp on the schematic.
+2.06 nA, with vlog at 15 mV. At 4 nA the copy gives 4.24 nA and the I2 transistor 4.28 nA. The
+tie switch leaks 0.04 pA when off, and the tracker sits 0.38 mV above vlog at 4 nA. The trim
+DAC's off switches are printed by the dac_steps bench at every corner. Source:
+benches/datasheet/leakage.sp on the schematic, commit 24e4c15, at fast. The same deck at tt
+did not converge at its first operating point (no envelope: gmin and source stepping and the
+transient operating point failed), so no tt figures are given here; with the former tracker it
+gave 0.10 nA and 0.16 nA for the copy and the I2 transistor at tt.
 
 Noise
 -----
 
 ngspice's devices make no noise in transient, so this is an estimate from .noise at the 20 nA
-operating point. The normalizer's output current, referred back to ienv, has 0.55 pA/sqrt(Hz)
-at 1 kHz and 66 pA rms from 100 Hz to 20 kHz at tt. The comparator's own noise is not in it.
-Source: benches/datasheet/noise.sp.
+operating point. The normalizer's output current, referred back to ienv, has 0.62 pA/sqrt(Hz)
+at 1 kHz and 77 pA rms from 100 Hz to 20 kHz at tt. The comparator's own noise is not in it.
+Source: benches/datasheet/noise.sp, commit 24e4c15.
 
 Recovery after a 20 dB step
 ---------------------------
 
 The pattern 0xF2C8 runs three times at 80% depth after the trim, and the envelope steps by
 20 dB at the start of the second repetition (benches/datasheet/recovery.sp, tt, whole slicer
-with the trim logic).
+with the trim logic, commit 24e4c15).
 
 =================== ===================== ================================
 Step                Errors after the step Last wrong bit after the step
 =================== ===================== ================================
 20 nA to 200 nA     2                     bit 6
-200 nA to 20 nA     5                     bit 7
+200 nA to 20 nA     4                     bit 4
 =================== ===================== ================================
 
 The tracker must bring I2 within the on/off ratio of the new level, so decoding returns
-within six to seven bits (3 to 3.5 ms) in either direction.
+within six bits (3 ms) in either direction.
 
 Longest run of equal bits
 -------------------------
@@ -243,7 +269,7 @@ fast   64 (none failed) 64 (none failed)  +0.42 nA, +0.45 nA
 ====== ================ ================= ==========================================
 
 Source: the model bench (figures longest_run_20n, longest_run_200n and run_hold_margin_*) in
-the clean-clone .ci/run of commit bf9804e, circuits and model as in commit 21a1faf. isum
+the clean-clone .ci/run of commit 24e4c15. isum
 settles inside the hysteresis at every corner and the data holds for as long as the record
 runs. With the former tracker the run at fast and 20 nA lost its 13th bit, because that
 tracker sat 7.1 mV above vlog (failure note "Tracker: the output stage sets the offset when
@@ -270,13 +296,13 @@ The 64-bit pattern 0xF2C8A5A500FF0D37 through the model at tt after its trim sea
 200 nA, with isum and data sampled at mid-bit.
 
 scripts/plot_datasheet.py generated all three from the output (build/signoff/slicer) of the
-clean-clone .ci/run of commit 3721aa4.
+clean-clone .ci/run of commit 24e4c15.
 
 Drawn blocks and well ties
 --------------------------
 
 The conveyor covers 8954 um2 and the normalizer 2914 um2 (signoff's area figures in the
-clean-clone .ci/run of commit 3721aa4, with 357 fF and 210 fF of extracted wiring). The other
+clean-clone .ci/run of commit 24e4c15, with 357 fF and 210 fF of extracted wiring). The other
 blocks are not drawn yet. Every PMOS pair has its well tied as below in the schematics. In the
 conveyor's and normalizer's layouts each pair sits in its own n-well, and both layouts pass
 LVS against their schematics in every CI run.

@@ -126,22 +126,22 @@ A third review read the built slicer with both drawn blocks and ran decode and m
      - The trim DAC's dump and isum branches each carried a second cascode, the self-biased XM45 and XM54 under the leg cascodes on vbpc. No figure showed the DAC's headroom at slow.
      - serious
      - XM45 and XM54 are gone. The dump mirror is a pair of thick-oxide NMOS (2u/10u), whose diode sits within about 0.12 V of the isum rest voltage at every corner, so the copy works at nearly the diode's drain voltage without a cascode. The leg cascodes scale with the bit weight, so every leg's cascode source sits at the same voltage.
-     - Project rows dac_headroom (FIG_DAC_HEADROOM, at least 100 mV) and dac_step (FIG_DAC_STEP, at most 1.5 LSB), every corner, bench dac_steps.
+     - Project rows dac_headroom (146.6, 125.5 and 155.2 mV at tt, slow and fast, at least 100 mV) and dac_step (1.09, 1.08 and 1.13 LSB, at most 1.5 LSB), every corner, bench dac_steps.
    * - 18
      - The log device, its copy and the I2 transistor leave weak inversion at 200 nA, so the tracker averages a voltage that is no longer the logarithm and the centre of a balanced pattern moves by about -2.4% of IB against 20 nA. The flatness amplitude is blind to it.
      - moderate
      - The flatness deck prints the centre of the eye, half of ones plus zeros, at each level. Its shift stays inside 3% of IB, so the conveyor keeps its drawn log devices and no held source node is needed.
-     - Project row threshold_shift, every corner (FIG_SHIFT); 600 nA printed as the stretch row threshold_shift_600 (FIG_SHIFT600).
+     - Project row threshold_shift, every corner (-1.95, -1.92 and -1.40% of IB at tt, slow and fast); 600 nA printed as the stretch row threshold_shift_600 (-3.07, -2.95 and -2.01%, missed at tt).
    * - 19
      - The trimmed offset was met with the tracker bypassed, because the tie holds vmean on vlog during the search and the offset deck. The follower's settled offset reached neither: +7 to +10 mV at fast, about -10% of IB, beyond the 5% hysteresis.
      - serious
      - The tracker is redrawn (finding 23). The offset deck now reads, after each sample's search, the threshold that a run meets with the tie open and the tracker settled on a DC envelope at 20 and 200 nA.
-     - Project rows operating_offset over the 20 mismatch samples (FIG_OPOFF_MC) and operating_offset_corners at every corner (FIG_OPOFF), both within +/- 4% of IB; follower_headroom (FIG_HEADROOM); run_length from the model, 64 bits at every corner (FIG_RUN); the planted fault tracker_short_mirror.
+     - Project rows operating_offset over the 20 mismatch samples (-1.52% to +2.20% of IB) and operating_offset_corners at every corner (-0.46, +1.07 and -0.69% at tt, slow and fast), both within +/- 4% of IB; follower_headroom (22.3 mV at worst, fast and 4 nA); run_length from the model, 64 bits at every corner (64 bits at every corner and both levels); the planted fault tracker_short_mirror.
    * - 20
      - decision_headroom was judged at slow only, while the inverter after the decision node tripped at 0.19 V at fast and left the branch 70.9 mV.
      - serious
      - The inverter's NMOS switch is thick oxide (XM19, 2u/0.45u), whose threshold holds the trip at 0.37 V at fast, 0.48 V at tt and 0.57 V at slow, and whose gate draws no tunnelling current from dec. The row now runs at every corner.
-     - Project rows decision_headroom (FIG_DECISION, at least 100 mV) and decision_time (FIG_DECTIME, at most 4 cycles), every corner, bench comparator_decision.
+     - Project rows decision_headroom (168.4, 145.5 and 155.9 mV at tt, slow and fast, at least 100 mV) and decision_time (1.40, 1.37 and 1.55 cycles, at most 4 cycles), every corner, bench comparator_decision.
    * - 21
      - .ci/run installed pytest with pip into the system Python, which Debian refuses, so CI stopped in 2 s where the system Python came first on the path.
      - moderate
@@ -161,7 +161,7 @@ A third review read the built slicer with both drawn blocks and ran decode and m
      - CI cost. The new rows as first written would have added 3,000 to 4,500 core-seconds.
      - serious
      - The operating threshold comes from operating points after each sample's search in the offset deck, with no further transient. The run-length record runs in the model bench, after the fit it already makes.
-     - CPU time printed by .ci/run (FIG_CPU).
+     - CPU time printed by .ci/run (4391 core-seconds and 718 s of wall time in the clean-clone run on commit 24e4c15, against 5,000).
    * - 25
      - Second channel. Channel B idle with ienv_n open has an input pole of picoamps under its regulating loop.
      - moderate

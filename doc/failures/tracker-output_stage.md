@@ -17,6 +17,6 @@ The architecture named three means: a second gain stage, a larger input pair whe
 - The mirror is thick-oxide NMOS, two 40u/10u units in series a side (800 um2 a side). Its diode sits near 0.15 V when fast and hot, where an lv diode would sit near 0 V.
 - The tail is 13 bias units in series, about 0.46 nA at tt (datasheet devices bench), which sets the time constant near 2 ms on 10 pF. The tie switch keeps its thick oxide; three more thick-oxide switches take the follower off vmean while the tie is closed and let the pair sense the follower's own output then, so the loop keeps its capacitor settled during the search. A switched two-unit tail joins while the tie is closed (see the note "Tracker: the capacitor is not charged when the tie opens after power-up").
 
-Figures, all schematic. Offset deck, nominal, one run a corner (`signoff sim signoff/slicer.toml offset --corner tt,slow,fast --samples 0`): vmean - vlog -0.20, -0.13 and -0.15 mV at 20 nA and -0.30, -0.18 and -0.58 mV at 200 nA at tt, slow and fast; operating threshold -0.46, +1.08 and -0.68% of IB. Over the 20 mismatch samples at tt (`--samples 20`) the operating threshold spans -1.52 to +2.20% of IB and vmean - vlog -1.68 to +0.91 mV at 20 nA (mean -0.27 mV, sigma 0.58 mV) and -1.78 to +0.81 mV at 200 nA. Tracker bench (`signoff sim signoff/slicer.toml tracker_loop --corner tt,slow,fast --at ienv=4n,20n`): headroom over 4 UT across the pair and mirror stacks 103.5/94.9 mV at tt, 144.6/137.3 mV at slow and 22.3/30.4 mV at fast (4 nA/20 nA), phase margin 85.3 to 87.6 degrees, time constant 1.81 to 2.42 ms.
+Figures, the tracker on its schematic, from the clean-clone .ci/run of commit 24e4c15. Offset deck, nominal, one run a corner: vmean - vlog -0.20, -0.13 and -0.15 mV at 20 nA and -0.30, -0.18 and -0.58 mV at 200 nA at tt, slow and fast; operating threshold -0.46, +1.07 and -0.69% of IB. Over the 20 mismatch samples at tt the operating threshold spans -1.52 to +2.20% of IB; in a run of the same samples before the search moved to PWL code edges (`signoff sim signoff/slicer.toml offset --corner tt --samples 20`), vmean - vlog spanned -1.68 to +0.91 mV at 20 nA (mean -0.27 mV, sigma 0.58 mV) and -1.78 to +0.81 mV at 200 nA. Tracker bench (rows follower_headroom and tracker_stability): headroom over 4 UT across the pair and mirror stacks 103.5/94.9 mV at tt, 144.6/137.3 mV at slow and 22.3/30.4 mV at fast (4 nA/20 nA), phase margin 85.3 to 86.1 degrees at 20 nA; the model bench fits time constants of 2.03, 2.18 and 1.81 ms.
 
 An earlier cut with two thick-oxide PMOS in series a side failed its operating point at slow and went back to one device a side. The whole-slicer decks then failed their operating point at tt for a reason outside the tracker, written down in the note "Whole slicer: the operating point sits at the comparator's trip".
