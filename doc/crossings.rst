@@ -32,7 +32,7 @@ The corners of the configuration pair the slow process with low supply, cold and
      - 70 C
      - wcs
 
-The run is ``make crossings`` (configurations in signoff/crossings), made once outside CI on commit 985f061 on 2026-12-22. The conveyor and the normalizer are the extracted layouts; every other block is the schematic. Its logs land in build/crossings and are not kept.
+The run is ``make crossings`` (configurations in signoff/crossings), made once outside CI on commit 840131a on 2026-12-23. The conveyor and the normalizer are the extracted layouts; every other block is the schematic. Its logs land in build/crossings and are not kept.
 
 Results
 -------
@@ -54,9 +54,9 @@ Each figure is the row's worst case over the bench's levels, with the row's boun
      - bias_startup, ms (startup)
      - at most 1
      - 0.098
-     - 0.115
-     - 0.098
      - 0.117
+     - 0.098
+     - 0.115
    * - bias, logic
      - trim_cycles (startup)
      - at most 64
@@ -68,30 +68,30 @@ Each figure is the row's worst case over the bench's levels, with the row's boun
      - vlog_floor, mV (conveyor_op)
      - at least 150
      - 180.7
-     - 197.6
+     - 197.7
      - 180.7
-     - 196.6
+     - 196.7
    * - conveyor
      - conveyor_stability at 4 nA, deg (conveyor_loop)
      - at least 45
-     - 62.9
-     - 70.3
-     - 60.2
+     - 62.8
+     - 70.2
+     - 60.1
      - 72.0
    * - conveyor
      - hold_stability, worst of four, deg (hold_loop)
      - at least 45
-     - 58.6
-     - 71.3
-     - 57.8
-     - 72.1
+     - 81.0
+     - 85.0
+     - 80.0
+     - 85.5
    * - conveyor
      - conveyor_startup at 600 nA, ms
      - at most 1.8
-     - 1.61
-     - 0.85
-     - 1.35
-     - 1.03
+     - 1.60
+     - 0.90
+     - 1.33
+     - 1.08
    * - conveyor
      - input_node, mV (conveyor_copy)
      - at most 650
@@ -109,23 +109,23 @@ Each figure is the row's worst case over the bench's levels, with the row's boun
    * - tracker
      - tracker_stability, deg (tracker_loop)
      - at least 45
-     - 89.1
-     - 93.2
-     - 88.9
-     - 93.5
+     - 86.1
+     - 85.3
+     - 85.3
+     - 86.2
    * - tracker
-     - time constant, ms (tracker_loop)
+     - time constant at 20 nA, ms (tracker_loop)
      - (1.5 to 2.5, plan)
      - 2.17
-     - 2.31
-     - 1.78
-     - 2.76
+     - 1.85
+     - 1.79
+     - 2.20
    * - normalizer
      - tail_margin, mV (normalizer_op)
      - (at least 100, slow)
-     - 117.2
+     - 117.1
      - 153.7
-     - 117.2
+     - 117.1
      - 156.1
    * - normalizer
      - normalizer_error, % of IB (normalizer_point)
@@ -137,44 +137,67 @@ Each figure is the row's worst case over the bench's levels, with the row's boun
    * - comparator
      - comparator_stability at 0.5 nA, deg (comparator_loop)
      - at least 45
-     - 74.7
-     - 85.8
+     - 74.6
+     - 81.8
      - 72.4
-     - 87.8
+     - no figure
    * - comparator
      - decision_headroom, mV (comparator_decision)
-     - (at least 100, slow)
-     - 173.5
-     - 70.0
-     - 173.5
-     - 70.7
+     - at least 100
+     - 145.5
+     - 149.7
+     - 145.5
+     - 155.9
    * - comparator
      - decision_time, cycles (comparator_decision)
      - at most 4
-     - 1.71
-     - 1.58
-     - 1.72
-     - 1.85
+     - 1.37
+     - 1.07
+     - 1.36
+     - 1.60
    * - trim DAC
      - dac_step, LSB (dac_steps)
      - at most 1.5
-     - 1.085
-     - 1.118
-     - 1.084
-     - 1.148
+     - 1.078
+     - 1.105
+     - 1.078
+     - 1.134
    * - trim DAC
      - off-switch leakage, pA (dac_steps)
      - (10, plan)
-     - 0.02
-     - 1.2
-     - 0.02
-     - 1.9
+     - 0.01
+     - 0.86
+     - 0.01
+     - 1.3
+   * - trim DAC
+     - dac_headroom, mV (dac_steps)
+     - at least 100
+     - 125.5
+     - 147.5
+     - 125.5
+     - 155.2
+   * - tracker
+     - follower_headroom, worst of 4 and 20 nA, mV (tracker_loop)
+     - at least 0
+     - 137.3
+     - 22.1
+     - 137.3
+     - 22.3
+   * - tracker
+     - tie_release, mV (startup)
+     - +/- 2 (pending)
+     - -10.8
+     - -10.2
+     - -13.0
+     - -8.3
 
 What the crossings show
 -----------------------
 
-- No block stops working at a crossing, and every binding row that holds at the corners holds at the crossings too.
+- No block stops working at a crossing, and every binding row that holds at the corners holds at the crossings too, except that comparator_stability at ff_wcs and 0.5 nA gave no figure (below). tie_release, which is missed at the corners and stands in signoff/pending, is missed at every crossing as well, by -8.3 to -13.0 mV.
 - The DC figures at ss_bcs equal those at slow, because the passives enter only through capacitance and the MIM capacitors. The loops at ss_bcs lose up to 2.7 degrees against slow, where the smaller capacitors move their crossovers up.
 - The normalizer's error against its own equation misses at every crossing, as it does at the corners (signoff/pending). Its worst case, 14.0% of IB, is ff_low: the leakage of the fast, hot corner with less headroom for the output pair.
-- At ff_wcs the tracker's time constant is 2.76 ms, outside the plan's window of 1.5 to 2.5 ms. The larger capacitor at wcs and the smaller tail current of the hot corner add up there. No row holds the time constant, and the tracker's loop margin stands at 93.5 degrees. The decode rows cover the pattern at the fast corner, and the model's pattern row is to carry the time constant of each corner.
-- The decision branch keeps 70 mV over 4 UT at the two fast crossings, so every device of the branch stays saturated, with less room than the 100 mV that the headroom row asks at slow, where the rule of one cascode a branch binds.
+- The tracker's time constant at 20 nA stays inside the plan's 1.5 to 2.5 ms at every crossing (1.79 to 2.20 ms). At 4 nA it reaches 2.94 ms at ff_wcs, where the larger capacitor at wcs and the hot corner's smaller tail current add up; the tracker_tau row is judged at 20 nA.
+- At ff_wcs the comparator loop bench at 0.5 nA of hold current gave no figure: its operating point failed with every method, the 3 ms transient operating point included (the same deck converged there on commit 985f061, before the comparator's first inverter got its thick-oxide switch and its hysteresis steering switches were shrunk). At 10 nA it has 99.0 degrees there, and at the fast corner that CI runs the 0.5 nA case converges with 86.9 degrees. The crossing is not judged in CI, and this stays a gap of the crossing run.
+- The follower keeps its 4 UT with 22.1 mV to spare at ff_low and 4 nA, the least room at any crossing.
+- The decision branch keeps at least 145 mV over 4 UT at every crossing, since the inverter's switch after the decision node is thick oxide.

@@ -111,7 +111,7 @@ The datasheet (doc/datasheet.rst) gives every row at each corner in a table that
 
 The project needs the `signoff` command, which judges every figure against the locked limits in signoff/slicer.limits.toml and the drawn blocks in their own configurations (signoff/conveyor.toml, signoff/normalizer.toml). Only a run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which `make test` prints. It also needs ngspice with d_cosim, Icarus Verilog, Yosys with read_slang, KLayout, OpenROAD and OpenSTA with the OpenROAD flow scripts under FLOW_HOME, and the IHP SG13G2 PDK under PDK_ROOT. CI runs `.ci/run`, which installs pytest, builds the RTL, the synthesis check and the layouts, and calls `make test`.
 
-CI time: 718 s of wall time and 4391 s of CPU time (user plus system of every child process) on 8 cores, printed by `.ci/run` in a clean clone with PATH=/usr/local/bin:/usr/bin:/bin and an empty HOME on 2026-12-23 on commit 24e4c15, the run that the tables give. It ended with signoff/conveyor.toml at SIGNOFF PASS, signoff/normalizer.toml at SIGNOFF OPEN (normalizer_error) and signoff/slicer.toml at SIGNOFF OPEN (tie_release and the listed miss conveyor_small_bypass), each open item listed in signoff/pending, and exit status 0. CPU time varies by about a fifth from run to run on this machine. The budget is 5,000 core-seconds, so that a 2-core machine also finishes within 120 minutes. The slicer's spec check took 479 s and its faults check 209 s of wall time in that run, most of the latter the tracker faults' three model runs and three offset runs.
+CI time: 718 s of wall time and 4391 s of CPU time (user plus system of every child process) on 8 cores, printed by `.ci/run` in a clean clone with PATH=/usr/local/bin:/usr/bin:/bin and an empty HOME on 2026-12-23 on commit 24e4c15, the run that the tables give. It ended with signoff/conveyor.toml at SIGNOFF PASS, signoff/normalizer.toml at SIGNOFF OPEN (normalizer_error) and signoff/slicer.toml at SIGNOFF OPEN (tie_release and the listed miss conveyor_small_bypass), each open item listed in signoff/pending, and exit status 0. A second clean-clone run, on commit 840131a, which changes only documents, ended the same way (exit 0) but took 1186 s of wall time and 6736 s of CPU time, because the crossing runs (`make crossings`, 48 runs) shared the 8 cores with it; CPU time grows when other jobs share the cores, so the budget holds for CI alone on the machine. The budget is 5,000 core-seconds, so that a 2-core machine also finishes within 120 minutes. The slicer's spec check took 479 s and its faults check 209 s of wall time in that run, most of the latter the tracker faults' three model runs and three offset runs.
 
 ## Layout of the repository
 
