@@ -1,13 +1,8 @@
 * bandwidth: ienv to isum at 20 nA, tracker in place, referred to 1 kHz
 .include benches/supply.inc
 .include benches/chain.inc
-* START AWAY FROM THE TRIP
-* On a DC envelope the tracker balances I1 and I2, so the operating point puts the comparator
-* at its trip, where Newton, gmin and source stepping and the transient operating point all
-* fail. 1 uA into the decision node holds it at vdd (data low) for the operating point and
-* the first microsecond; 10 nA is not enough. A .ic there converges too, but ngspice applies
-* it again when a stopped transient resumes after an alter.
-Istart 0 xcomparator.dec PWL(0 1u 1u 1u 2u 0)
+.include benches/trip_start.inc
+Xstart xcomparator.dec trip_start
 .include benches/controls_idle.inc
 * Hysteresis off: ngspice finds no DC operating point with it on. It acts only inside the
 * comparator, after its input loop.

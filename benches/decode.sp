@@ -13,13 +13,8 @@ Vgate clk_gate 0 PWL(0 0 {3.75*tclk} 0 {3.75*tclk+100n} 1 {65.75*tclk} 1 {65.75*
 .include benches/pattern.inc
 
 Xdut vdd 0 ienv ibias clk rst_n trim_en test_tie data trim_done slicer
-* START AWAY FROM THE TRIP
-* On a DC envelope the tracker balances I1 and I2, so the operating point puts the comparator
-* at its trip, where Newton, gmin and source stepping and the transient operating point all
-* fail. 1 uA into the decision node holds it at vdd (data low) for the operating point and
-* the first microsecond; 10 nA is not enough. A .ic there converges too, but ngspice applies
-* it again when a stopped transient resumes after an alter.
-Istart 0 xdut.xcomparator.dec PWL(0 1u 1u 1u 2u 0)
+.include benches/trip_start.inc
+Xstart xdut.xcomparator.dec trip_start
 Xdata_load data_load data vdd 0 sg13g2_buf_1
 Xdone_load done_load trim_done vdd 0 sg13g2_buf_1
 

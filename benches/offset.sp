@@ -16,13 +16,8 @@
 * integration goes through. With ngspice's default trtol of 7 it stalled at a comparator edge of
 * one mismatch sample at tt; trtol = 1 keeps the time step small enough there.
 .option method=trap trtol=1
-* START AWAY FROM THE TRIP
-* On a DC envelope the tracker balances I1 and I2, so the operating point puts the comparator
-* at its trip, where Newton, gmin and source stepping and the transient operating point all
-* fail. 1 uA into the decision node holds it at vdd (data low) for the operating point and
-* the first microsecond; 10 nA is not enough. A .ic there converges too, but ngspice applies
-* it again when a stopped transient resumes after an alter.
-Istart 0 xcomparator.dec PWL(0 1u 1u 1u 2u 0)
+.include benches/trip_start.inc
+Xstart xcomparator.dec trip_start
 
 Ienv 0 ienv dc {lev}
 Renv ienv 0 1G
@@ -31,9 +26,10 @@ Cenv ienv 0 1p
 * CONTROLS THROUGH 1 KOHM
 * The deck stands in for the trim logic, with its bit timing and decision rule, because the
 * logic's clock would cost about a minute a sample. The decode and startup decks trim through
-* the logic itself. The search alters the code sources while the transient is stopped, and
-* 10 nF at each code pin turns those steps into 10 us edges, slow enough for the solver
-* at the comparator edge that follows them; 1 us stalled it in some mismatch samples.
+* the logic itself. The search alters the code sources while the transient is stopped; each
+* change is a PWL edge of 10 us (see the search below), and 1 kOhm with 10 nF at each code pin
+* round it further. Edges of 1 us stalled the solver at the comparator edge that follows them
+* in some mismatch samples.
 Vd4 d4_drive 0 PWL(0 0 1 0)
 Rd4 d4_drive d4 1k
 Cd4 d4 0 10n
@@ -80,20 +76,33 @@ save v(data) v(ibias) v(d4) v(d3) v(d2) v(d1) v(d0) i(vsum) v(vlog) v(vmean)
 * 1 us after the stop, so the solver meets it as a breakpoint. A DC source altered while the
 * transient is stopped steps at the resume instead, and with the tracker's output mirror shorted
 * the solver stalled just after such a step at fast.
+* Ten steps: each bit's trial level at its start, then its decided level after six cycles.
 let held = vector(5)*0
-let bit = 4
-while bit >= 0
+let step = 0
+while step < 10
+  let bit = 4 - floor(step/2)
   let keep = bit ne 4
   let trial_start = search_time + (4 - bit)*bit_time
-  let decision = trial_start + bit_time
-  stop when time > $&trial_start
-  if bit = 4
-    tran 5u $&stop_time
+  if step = 2*floor(step/2)
+    stop when time > $&trial_start
+    if bit = 4
+      tran 5u $&stop_time
+    else
+      resume
+    end
+    delete all
+    let level = keep*supply
   else
+    let decision = trial_start + bit_time
+    stop when time > $&decision
     resume
+    delete all
+    let code[bit] = keep
+    if v(data)[length(v(data)) - 1] gt half
+      let code[bit] = 1 - keep
+    end
+    let level = code[bit]*supply
   end
-  delete all
-  let level = keep*supply
   let now = time[length(time) - 1]
   let edge = now + 1u
   let top = now + 11u
@@ -114,36 +123,7 @@ while bit >= 0
     alter @vd4[pwl] = [ 0 $&before $&edge $&before $&top $&level 1 $&level ]
   end
   let held[bit] = level
-
-  stop when time > $&decision
-  resume
-  delete all
-  let code[bit] = keep
-  if v(data)[length(v(data)) - 1] gt half
-    let code[bit] = 1 - keep
-  end
-  let level = code[bit]*supply
-  let now = time[length(time) - 1]
-  let edge = now + 1u
-  let top = now + 11u
-  let before = held[bit]
-  if bit = 0
-    alter @vd0[pwl] = [ 0 $&before $&edge $&before $&top $&level 1 $&level ]
-  end
-  if bit = 1
-    alter @vd1[pwl] = [ 0 $&before $&edge $&before $&top $&level 1 $&level ]
-  end
-  if bit = 2
-    alter @vd2[pwl] = [ 0 $&before $&edge $&before $&top $&level 1 $&level ]
-  end
-  if bit = 3
-    alter @vd3[pwl] = [ 0 $&before $&edge $&before $&top $&level 1 $&level ]
-  end
-  if bit = 4
-    alter @vd4[pwl] = [ 0 $&before $&edge $&before $&top $&level 1 $&level ]
-  end
-  let held[bit] = level
-  let bit = bit - 1
+  let step = step + 1
 end
 resume
 
@@ -192,9 +172,9 @@ echo "trim_code = $&trim_code"
 * envelope, is the trimmed one moved by the change of the normalizer's output when the tie opens
 * and the level changes. That change is read from operating points at -span, where the comparator
 * has decided, because a DC sweep through the trip does not converge here (Newton fails at the
-* comparator's trip, as at the start). Istart holds the decision node at vdd in these operating
-* points as at t = 0; the hysteresis is off and isum is held by the comparator's first stage, so
-* that fixes only data.
+* comparator's trip, as at the start). The start current holds the decision node at vdd in
+* these operating points as at t = 0; the hysteresis is off and isum is held by the comparator's
+* first stage, so that fixes only data.
 let closed_time = first_time - 25u
 let closed_sum = 1
 meas tran closed_sum find i(vsum) at=$&closed_time

@@ -21,12 +21,8 @@ Xdata_load data_load data vdd 0 sg13g2_buf_1
 Rtie tie 0 1k
 * Hysteresis off, as at the operating point of every deck
 Rhyst hyst_en 0 1k
-* START AWAY FROM THE TRIP
-* On a DC envelope the tracker balances I1 and I2, so the operating point can put the comparator
-* at its trip, where Newton, gmin and source stepping fail. 1 uA into the decision node holds
-* it at vdd (data low) for the operating point and the first microsecond, so the supply
-* currents are read from the transient, 1.9 ms into the 200 nA step, long after it stops.
-Istart 0 xcomparator.dec PWL(0 1u 1u 1u 2u 0)
+.include benches/trip_start.inc
+Xstart xcomparator.dec trip_start
 
 * ENVELOPE STEPS, 2 MS EACH, FROM THE OPERATING POINT AT 200 NA
 Ienv 0 ienv PWL(0 200n 2m 200n 2.1m 4n 4m 4n 4.1m 20n 6m 20n 6.1m 63n 8m 63n 8.1m 600n 12m 600n)
@@ -35,6 +31,8 @@ Cenv ienv 0 1p
 
 .control
 * SUPPLY CURRENT AT 200 NA
+* Read from the transient, 1.9 ms into the 200 nA step: at the operating point the start
+* current flows into the comparator's decision node.
 save v(ienv) v(log_drain) i(vbias_supply) i(vconveyor_supply) i(vtracker_supply) i(vnormalizer_supply)
 + i(vcomparator_supply) i(vdac_supply) i(vsupply)
 tran 10u 12m

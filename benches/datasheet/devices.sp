@@ -4,12 +4,8 @@
 .include benches/controls_idle.inc
 Rtie tie 0 1k
 Rhyst hyst_en 0 1k
-* START AWAY FROM THE TRIP
-* On a DC envelope the tracker balances I1 and I2, so the operating point puts the comparator
-* at its trip, where Newton, gmin and source stepping fail. 1 uA into the decision node holds
-* it at vdd (data low). The decision cascode and copy (XM12, XM16A), whose drains are on that
-* node, then read in triode; the other groups are unaffected.
-Istart 0 xcomparator.dec PWL(0 1u 1u 1u 2u 0)
+.include benches/trip_start.inc
+Xstart xcomparator.dec trip_start
 
 Ienv 0 ienv dc 20n
 Renv ienv 0 1G

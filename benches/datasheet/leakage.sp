@@ -10,11 +10,8 @@ Xnormalizer vdd 0 i1 i2 isum ibias vbpc vbn normalizer
 Xcomparator vdd 0 isum isum out hyst_en ibias vbpc vbn comparator
 Xtrim_dac vdd 0 isum d4 d3 d2 d1 d0 ibias vbpc vbn trim_dac
 Xdata_buffer data out vdd 0 sg13g2_buf_1
-* START AWAY FROM THE TRIP
-* On a DC envelope the tracker balances I1 and I2, so the operating point can put the comparator
-* at its trip, where Newton, gmin and source stepping fail. 1 uA into the decision node holds
-* it at vdd (data low) for the operating point; none of the figures below is read after the decision node.
-Istart 0 xcomparator.dec PWL(0 1u 1u 1u 2u 0)
+.include benches/trip_start.inc
+Xstart xcomparator.dec trip_start
 Xdata_load data_load data vdd 0 sg13g2_buf_1
 .include benches/controls_idle.inc
 Rtie tie 0 1k

@@ -6,11 +6,8 @@
 Hprobe probe 0 Vsum 1
 Rtie tie 0 1k
 Rhyst hyst_en 0 1k
-* START AWAY FROM THE TRIP
-* On a DC envelope the tracker balances I1 and I2, so the operating point can put the comparator
-* at its trip, where Newton, gmin and source stepping fail. 1 uA into the decision node holds
-* it at vdd (data low) for the operating point; the noise is read at isum, before the decision node.
-Istart 0 xcomparator.dec PWL(0 1u 1u 1u 2u 0)
+.include benches/trip_start.inc
+Xstart xcomparator.dec trip_start
 
 Ienv 0 ienv dc 20n ac 1
 Renv ienv 0 1G
