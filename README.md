@@ -92,7 +92,7 @@ The conveyor covers 8954 um2 with 357 fF of extracted wiring, and the normalizer
 
 The log device's gate (vlog) itself sits at 120 mV (tt), 179 mV (slow) and 45 mV (fast) at 4 nA, because the kit's lv NMOS threshold is that low when fast and hot; the design holds the device's drain instead, which is what keeps it saturated (design review, finding 4). The transfer bench sweeps I1 from a tenth to ten times I2 at 20, 63 and 200 nA with the trim DAC at mid-scale, so its error includes the untrimmed offset of the normalizer and the comparator, and its worst points lie outside the span of the pattern.
 
-How the benches run: decode, offset, power, flatness and bandwidth start from ngspice's operating point at the mean envelope. On a DC envelope the tracker balances I1 and I2, so that operating point puts the comparator at its trip, where Newton, gmin and source stepping fail; these decks inject 1 uA into the comparator's decision node for the operating point and the first microsecond (Istart), which holds data low, and the transient releases it (failure note "Whole slicer: the operating point sits at the comparator's trip"). The logic resets hyst_en to 0, which is also what its bridges give at the operating point, and the hysteresis comes on at the first clock edge after reset. Only startup and conveyor_startup ramp the supply from zero, because start-up is what they show. normalizer_op, comparator_decision at slow and one or two points of the transfer sweep next to the comparator's trip fall back to a transient operating point, which runs 3 ms there. The clock enters the trim logic through its bridge alone and runs only where the logic acts: in decode from about one cycle before the enable to just after the search, in startup from three cycles before the enable, and in power from one cycle before the enable through the averaging window. The trim logic runs as RTL in Icarus through ngspice's d_cosim, with kit sg13g2_buf_1 cells on transistors at its other boundary pins. The offset deck does not run the logic: its control section makes the same successive search (six clock cycles a bit, the same decision rule) by altering the code sources while the transient is stopped, because the clocked logic cost about a minute a sample; decode and startup trim through the logic. After each search it reads the threshold that a run meets from two operating points with the tie open. All decks use reltol=1e-4, abstol=1e-15 and chgtol=1e-16, which suit currents of tens of picoamps, and Gear integration, except the offset and flatness decks, which use trapezoidal integration with trtol=1 because Gear stalled there as a code edge of the search began and at a comparator edge at slow, and the model bench's tracker deck, which reads only voltages and runs at abstol=1e-14.
+How the benches run: decode, offset, power, flatness and bandwidth start from ngspice's operating point at the mean envelope. On a DC envelope the tracker balances I1 and I2, so that operating point puts the comparator at its trip, where Newton, gmin and source stepping fail; these decks inject 1 uA into the comparator's decision node for the operating point and the first microsecond (benches/trip_start.inc), which holds data low, and the transient releases it (failure note "Whole slicer: the operating point sits at the comparator's trip"). The logic resets hyst_en to 0, which is also what its bridges give at the operating point, and the hysteresis comes on at the first clock edge after reset. Only startup and conveyor_startup ramp the supply from zero, because start-up is what they show. normalizer_op, comparator_decision at slow and one or two points of the transfer sweep next to the comparator's trip fall back to a transient operating point, which runs 3 ms there. The clock enters the trim logic through its bridge alone and runs only where the logic acts: in decode from about one cycle before the enable to just after the search, in startup from three cycles before the enable, and in power from one cycle before the enable through the averaging window. The trim logic runs as RTL in Icarus through ngspice's d_cosim, with kit sg13g2_buf_1 cells on transistors at its other boundary pins. The offset deck does not run the logic: its control section makes the same successive search (six clock cycles a bit, the same decision rule) by altering the code sources while the transient is stopped, because the clocked logic cost about a minute a sample; decode and startup trim through the logic. After each search it reads the threshold that a run meets from two operating points with the tie open. All decks use reltol=1e-4, abstol=1e-15 and chgtol=1e-16, which suit currents of tens of picoamps, and Gear integration, except the offset and flatness decks, which use trapezoidal integration with trtol=1 because Gear stalled there as a code edge of the search began and at a comparator edge at slow, and the model bench's tracker deck, which reads only voltages and runs at abstol=1e-14.
 
 Each block's shortest benches were also run once outside CI at the crossings of the specification's ranges (doc/crossings.rst).
 
@@ -111,7 +111,7 @@ The datasheet (doc/datasheet.rst) gives every row at each corner in a table that
 
 The project needs the `signoff` command, which judges every figure against the locked limits in signoff/slicer.limits.toml and the drawn blocks in their own configurations (signoff/conveyor.toml, signoff/normalizer.toml). Only a run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which `make test` prints. It also needs ngspice with d_cosim, Icarus Verilog, Yosys with read_slang, KLayout, OpenROAD and OpenSTA with the OpenROAD flow scripts under FLOW_HOME, and the IHP SG13G2 PDK under PDK_ROOT. CI runs `.ci/run`, which installs pytest, builds the RTL, the synthesis check and the layouts, and calls `make test`.
 
-CI time: 718 s of wall time and 4391 s of CPU time (user plus system of every child process) on 8 cores, printed by `.ci/run` in a clean clone with PATH=/usr/local/bin:/usr/bin:/bin and an empty HOME on 2026-12-23 on commit 24e4c15, the run that the tables give. It ended with signoff/conveyor.toml at SIGNOFF PASS, signoff/normalizer.toml at SIGNOFF OPEN (normalizer_error) and signoff/slicer.toml at SIGNOFF OPEN (tie_release and the listed miss conveyor_small_bypass), each open item listed in signoff/pending, and exit status 0. A second clean-clone run, on commit 840131a, which changes only documents, ended the same way (exit 0) but took 1186 s of wall time and 6736 s of CPU time, because the crossing runs (`make crossings`, 48 runs) shared the 8 cores with it; CPU time grows when other jobs share the cores, so the budget holds for CI alone on the machine. The budget is 5,000 core-seconds, so that a 2-core machine also finishes within 120 minutes. The slicer's spec check took 479 s and its faults check 209 s of wall time in that run, most of the latter the tracker faults' three model runs and three offset runs.
+CI time: 718 s of wall time and 4391 s of CPU time (user plus system of every child process) on 8 cores, printed by `.ci/run` in a clean clone with PATH=/usr/local/bin:/usr/bin:/bin and an empty HOME on 2026-12-23 on commit 24e4c15, the run that the tables give. It ended with signoff/conveyor.toml at SIGNOFF PASS, signoff/normalizer.toml at SIGNOFF OPEN (normalizer_error) and signoff/slicer.toml at SIGNOFF OPEN (tie_release and the listed miss conveyor_small_bypass), each open item listed in signoff/pending, and exit status 0. A clean-clone run on commit f982da6, which gathers the decks' start off the comparator's trip into benches/trip_start.inc and sets the offset search's code edge in one place, gave the same figures in every row of the tables, ended the same way with exit 0 and took 748 s of wall time and 4631 s of CPU time (`git clone . /tmp/x && cd /tmp/x && HOME=$(mktemp -d) bash .ci/run`, away from ../shared, so its lock check was not applicable). A second clean-clone run, on commit 840131a, which changes only documents, ended the same way (exit 0) but took 1186 s of wall time and 6736 s of CPU time, because the crossing runs (`make crossings`, 48 runs) shared the 8 cores with it; CPU time grows when other jobs share the cores, so the budget holds for CI alone on the machine. The budget is 5,000 core-seconds, so that a 2-core machine also finishes within 120 minutes. The slicer's spec check took 479 s and its faults check 209 s of wall time in that run, most of the latter the tracker faults' three model runs and three offset runs.
 
 ## Layout of the repository
 

@@ -10,8 +10,8 @@ The operating point is at the comparator's trip. On a DC envelope the new tracke
 
 ## Fix
 
-The decks that start the whole chain at full supply (decode, power, offset, flatness, bandwidth, and the datasheet's hysteresis and recovery decks) inject 1 uA into the comparator's decision node for the operating point and the first microsecond (Istart, a PWL current source that is zero after 2 us). The decision node is then held at vdd (data low), off the trip, and the transient releases it at once. 10 nA was not enough. A .ic on the decision node converges too, but ngspice applies it again each time a stopped transient resumes after an alter, which made the offset deck's search stall whenever the node sat low at a resume. The start-up deck powers up from zero supply and needs neither.
+The decks that start the whole chain at full supply (decode, power, offset, flatness, bandwidth, and the datasheet's hysteresis and recovery decks) inject 1 uA into the comparator's decision node for the operating point and the first microsecond (the subcircuit in benches/trip_start.inc, a PWL current source that is zero after 2 us, which each of these decks places on the node). The decision node is then held at vdd (data low), off the trip, and the transient releases it at once. 10 nA was not enough. A .ic on the decision node converges too, but ngspice applies it again each time a stopped transient resumes after an alter, which made the offset deck's search stall whenever the node sat low at a resume. The start-up deck powers up from zero supply and needs neither.
 
-The offset deck reads the threshold that a run meets from operating points at -2.5 nA, where the comparator has decided, because a DC sweep of the test current through the trip fails Newton for the same reason. Istart holds the decision node in those operating points too; the hysteresis is off and isum is held by the comparator's first stage, so only data is fixed.
+The offset deck reads the threshold that a run meets from operating points at -2.5 nA, where the comparator has decided, because a DC sweep of the test current through the trip fails Newton for the same reason. The start current holds the decision node in those operating points too; the hysteresis is off and isum is held by the comparator's first stage, so only data is fixed.
 
 Two more stalls came with the same change and are fixed in the offset deck. Its search stops the transient, alters a code source and resumes; with gear integration the solver stopped about 1.5 us after such a resume at slow (timestep too small at node vdd), with the thick-oxide dump mirror of the trim DAC and not with the former lv dump stacks. Trapezoidal integration resumes cleanly, but with ngspice's default trtol of 7 it stopped at a comparator edge in one mismatch sample at tt. Damping it with xmu = 0.4 brought the stall after a resume back at slow and fast; trtol = 1 keeps the time step small enough at that edge, and the deck uses method=trap with trtol = 1. The flatness deck at slow stalled the same way with gear integration, at a comparator edge 2.1 ms into the 20 nA pattern; it ran through with the former comparator (lv inverter switch, larger steering switches) or with the former tracker, and it runs through with trapezoidal integration and trtol = 1, which the flatness deck now uses too. With the tracker's output mirror shorted (the planted fault aimed at the operating threshold), the offset deck at fast still stalled just after a resume, at 1.81 ms, with trapezoidal integration and trtol = 1 and also with trtol = 3, and ran through with gear; signoff counts a run that gives no figure as no catch. The search altered DC code sources while the transient was stopped, so each code change was a step at the resume. It now alters PWL code sources to an edge of 10 us that starts 1 us after the stop, which the solver meets as a breakpoint. With that, trapezoidal integration with trtol = 1 runs through the nominal deck at tt, slow and fast, mismatch samples 6 and 14 at tt and the fault at fast, while gear still stalls as a code edge begins at slow and fast (runs on copies of the clean-clone run folders of commit 21a1faf). In the model bench's tracker deck, the normalizer's output current through the source that holds isum crosses zero while the tracker follows the step, and at fast the solver stopped there (timestep too small on that branch) at abstol = 1 fA; that deck reads only vlog and vmean and runs at abstol = 10 fA.
