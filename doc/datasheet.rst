@@ -9,7 +9,7 @@ subthreshold Gilbert gain cell of Andreou and Boahen ("Translinear Circuits in S
 MOS", section 3.1.1) returns IB (I1 - I2)/(I1 + I2) with IB = 10 nA, so the current at the
 comparator does not depend on the envelope level. A current comparator with 10% of IB of
 hysteresis slices it at zero, and a 5-bit trim DAC at its input cancels the offset that a
-successive search finds at start-up.
+successive search finds at start-up, on a steady envelope.
 
 Pins
 ----
@@ -22,7 +22,8 @@ ienv        current in  4 to 200 nA         envelope, flowing into the pin (600 
 ibias       current out 10 nA               master bias, drawn out of the pin
 clk         digital in  32 kHz              trim clock
 rst_n       digital in  active low, async   resets the trim logic to mid-scale
-trim_en     digital in  rising edge         starts the offset search
+trim_en     digital in  rising edge         starts the offset search, on a steady envelope
+                                            only (see Trim sequence)
 test_tie    digital in  high                keeps the inputs tied, hysteresis on, outside
                                             the search (offset measurement)
 data        digital out                     one when the envelope is above its mean
@@ -67,8 +68,13 @@ the 80% deep pattern has an eye of about +/- 38% of IB, about 27 mV of vmean at 
 it is unaffected, but a shallow pattern decoded within the first few milliseconds after the
 trim meets that threshold.
 
-The search must run with the envelope steady (carrier off or a steady level), after the bias
-has started (0.11 ms worst) and after the conveyor has settled. With 600 nA present at
+The search must run with a steady envelope within the pin's range (4 to 200 nA), after the
+bias has started (0.11 ms worst) and after the conveyor has settled. A search with no envelope
+ends on a wrong code and leaves the offset far outside the specification's 3% of IB: the log
+device and its copies then carry only leakage, the conveyor cannot hold the log device's
+drain, and I1 and I2 both sit near zero, so the offset that the search nulls is not the
+offset at the operating levels. A trim at power-up therefore waits for a steady envelope. The
+offset deck searches at 20 nA and the start-up deck at 4 nA. With 600 nA present at
 power-up the conveyor settles in 1.60 ms at slow, so an enable at 1 ms puts the first trial
 after it. A new edge on trim_en restarts the search from mid-scale.
 

@@ -172,3 +172,8 @@ A third review read the built slicer with both drawn blocks and ran decode and m
      - moderate
      - Belongs to the second channel, not built yet: the selector will follow diff_en alone.
      - Pending item of the second channel.
+   * - 27
+     - Search with no envelope: I1 and I2 are leakage; its code leaves the offset far beyond 3% of IB.
+     - serious
+     - Circuit unchanged; the datasheet's trim sequence asks for a steady envelope.
+     - Offset and start-up decks (20, 4 nA).
