@@ -9,7 +9,7 @@ subthreshold Gilbert gain cell of Andreou and Boahen ("Translinear Circuits in S
 MOS", section 3.1.1) returns IB (I1 - I2)/(I1 + I2) with IB = 10 nA, so the current at the
 comparator does not depend on the envelope level. A current comparator with 10% of IB of
 hysteresis slices it at zero, and a 5-bit trim DAC at its input cancels the offset that a
-successive search finds at start-up, on a steady envelope.
+successive search finds at start-up.
 
 Pins
 ----
@@ -73,10 +73,9 @@ bias has started (0.11 ms worst) and after the conveyor has settled. A search wi
 ends on a wrong code and leaves the offset far outside the specification's 3% of IB: the log
 device and its copies then carry only leakage, the conveyor cannot hold the log device's
 drain, and I1 and I2 both sit near zero, so the offset that the search nulls is not the
-offset at the operating levels. A trim at power-up therefore waits for a steady envelope. The
-offset deck searches at 20 nA and the start-up deck at 4 nA. With 600 nA present at
-power-up the conveyor settles in 1.60 ms at slow, so an enable at 1 ms puts the first trial
-after it. A new edge on trim_en restarts the search from mid-scale.
+offset at the operating levels. The offset deck searches at 20 nA and the start-up deck at
+4 nA. With 600 nA present at power-up the conveyor settles in 1.60 ms at slow, so an enable at
+1 ms puts the first trial after it. A new edge on trim_en restarts the search from mid-scale.
 
 Comparator hysteresis
 ---------------------

@@ -17,7 +17,7 @@ Baseband data slicer for an on-off keyed wake-up receiver, in IHP SG13G2. It dec
               +--------------------------- data -----------+--> data, trim_done
 ```
 
-The conveyor holds the input node still and passes the envelope into a log device whose gate voltage (vlog) is the logarithm of the current. A matched copy gives I1, and a third matched transistor driven by the tracker's low-passed vlog gives I2, the geometric mean. The normalizer returns IB (I1 - I2)/(I1 + I2) with IB = 10 nA into the low-impedance input of a current comparator with +/- 5% of IB of hysteresis. At start-up, once a steady envelope is present, a 5-bit successive search ties I1 to I2 and trims the comparator offset with a signed current DAC of +/- 20% of IB.
+The conveyor holds the input node still and passes the envelope into a log device whose gate voltage (vlog) is the logarithm of the current. A matched copy gives I1, and a third matched transistor driven by the tracker's low-passed vlog gives I2, the geometric mean. The normalizer returns IB (I1 - I2)/(I1 + I2) with IB = 10 nA into the low-impedance input of a current comparator with +/- 5% of IB of hysteresis. At start-up a 5-bit successive search ties I1 to I2 and trims the comparator offset with a signed current DAC of +/- 20% of IB.
 
 ## Pins
 
@@ -28,7 +28,7 @@ The conveyor holds the input node still and passes the envelope into a log devic
 | ibias | current out | 10 nA master bias, drawn out of the pin |
 | clk | in | 32 kHz trim clock |
 | rst_n | in | asynchronous reset, active low, code to mid-scale |
-| trim_en | in | a rising edge starts the offset search, which must run on a steady envelope within ienv's range (4 to 200 nA): a search with no envelope ends on a wrong code and leaves the offset far outside 3% of IB (datasheet, section "Trim sequence") |
+| trim_en | in | a rising edge starts the offset search, which needs a steady envelope within ienv's range (4 to 200 nA), never none (datasheet, section "Trim sequence") |
 | test_tie | in | high: inputs tied with hysteresis on, for offset measurement; the trim search then skips its 24-cycle settling wait |
 | data | out | sliced data, 1 when the envelope is above its mean |
 | trim_done | out | search finished, code held |
